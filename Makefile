@@ -1,0 +1,22 @@
+# logic builds and benches
+
+BUILD := build/logic
+RTL   := rtl/channel_logic.sv
+IVERILOG_FLAGS := -g2012 -Wall
+
+.PHONY: cosim logic-bench
+
+# d_cosim image for ngspice
+cosim: $(BUILD)/channel_logic.vvp
+
+$(BUILD)/channel_logic.vvp: $(RTL) rtl/channel_logic_cosim.sv
+	mkdir -p $(BUILD)
+	iverilog $(IVERILOG_FLAGS) -s channel_logic_cosim -o $@ $^
+
+# Icarus bench, prints failures = N
+logic-bench:
+	mkdir -p $(BUILD)
+	iverilog $(IVERILOG_FLAGS) -s channel_logic_tb -o $(BUILD)/channel_logic_tb.vvp $(RTL) tb/channel_logic_tb.sv
+	vvp -n $(BUILD)/channel_logic_tb.vvp > $(BUILD)/logic_bench.log; status=$$?; \
+	cat $(BUILD)/logic_bench.log; \
+	test $$status -eq 0 && grep -q '^failures = [0-9]' $(BUILD)/logic_bench.log

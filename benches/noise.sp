@@ -1,0 +1,85 @@
+* noise: equivalent noise charge of strip, charge amplifier and shaper at vsh
+
+* supplies and bias
+Vdd vdd 0 {vdd}
+Xbias ib_csa ib_sf ib_reset ib_sh ib_disc ib_pd iref_disc iref_dac vbl vdd 0 bias
+Vunused unused_load 0 {vdd}
+Rdisc ib_disc unused_load 1k
+Rpd ib_pd unused_load 1k
+Rrefdisc iref_disc unused_load 1k
+Rrefdac iref_dac unused_load 1k
+
+* strip: 30 pF and 1 nA of leakage out of in
+Cdet in 0 30p
+Ileak in 0 1n
+
+* Shot noise of the leakage, 2 q 1 nA. Current sources are silent in ngspice, so a
+* resistor held at 300 K drives a transconductance that carries no DC current:
+* gshot^2 4 k 300 K rshot = 2 q 1 nA.
+Rshot shot 0 1meg temp=26.85
+Gshot in 0 shot 0 {sqrt(2 * 1.602177e-19 * 1e-9 / (4 * 1.380649e-23 * 300 * 1e6))}
+
+* test input: 40 mV falling step on 200 fF, 8 fC, 10 ns edges, 50 ohm source
+Vtest testsource 0 dc 0 ac 1 pulse(0 -0.04 2u 10n 10n 30u 60u)
+Rtest testsource test 50
+
+* channel front end
+Xcsa in test out pz vref_in vdd 0 ib_csa ib_sf ib_reset csa
+Xsh pz vref_in vbl vsh vdd 0 ib_sh shaper
+
+* rppd noise check, a lone resistor and a copy carrying 1 uA for its value
+Xrcheck rcheck 0 0 rppd w=1u l=100u b=0
+Xrvalue rvalue 0 0 rppd w=1u l=100u b=0
+Ivalue 0 rvalue 1u
+Btemp tempnode 0 V=temper
+
+.control
+op
+let rcheck_ohm = v(rvalue) / 1u
+let tk = v(tempnode) + 273.15
+set rcheck_ohm = $&rcheck_ohm
+set tk = $&tk
+
+* gain from the transient: shaped peak per electron of the 8 fC test charge
+tran 5n 8u 0 10n
+meas tran base avg v(vsh) from=1.5u to=1.99u
+meas tran peak max v(vsh) from=2u to=8u
+meas tran tpeak when v(vsh)=peak from=2u to=8u
+let q_e = 200e-15 * 0.04 / 1.602177e-19
+let gain_v_e = (peak - base) / q_e
+let gain_mv_fc = (peak - base) / 8 * 1000
+let peaking_us = (tpeak - 2u) * 1e6
+set gain_v_e = $&gain_v_e
+echo "gain_mv_fc = $&gain_mv_fc"
+echo "peaking_us = $&peaking_us"
+
+* noise at vsh
+noise v(vsh) Vtest dec 20 10 100meg 1
+setplot noise2
+let enc = onoise_total / $gain_v_e
+let m1 = "onoise_total_n.xcsa.xm1.nsg13_hv_pmos" / $gain_v_e
+let m1_flicker = "onoise_total_n.xcsa.xm1.nsg13_hv_pmos_flicker" / $gain_v_e
+let mf = "onoise_total_n.xcsa.xmf.nsg13_hv_pmos" / $gain_v_e
+let leak = onoise_total_rshot / $gain_v_e
+let rsh2 = "onoise_total_n.xsh.xrf1.nr1"^2 + "onoise_total_n.xsh.xrf2.nr1"^2 + "onoise_total_n.xsh.xrf3.nr1"^2 + "onoise_total_n.xsh.xrf4.nr1"^2 + "onoise_total_n.xsh.xrf5.nr1"^2
+let rsh2 = rsh2 + "onoise_total_n.xsh.xrf6.nr1"^2 + "onoise_total_n.xsh.xrf7.nr1"^2 + "onoise_total_n.xsh.xrf8.nr1"^2 + "onoise_total_n.xsh.xrf9.nr1"^2 + "onoise_total_n.xsh.xrf10.nr1"^2
+let rsh1 = sqrt(rsh2) / $gain_v_e
+let leak_mf = sqrt(leak^2 + mf^2)
+let rest = sqrt(enc^2 - m1^2 - mf^2 - leak^2 - rsh1^2)
+echo "enc_e = $&enc"
+echo "m1_e = $&m1"
+echo "m1_flicker_e = $&m1_flicker"
+echo "mf_e = $&mf"
+echo "leakage_e = $&leak"
+echo "leakage_mf_e = $&leak_mf"
+echo "rsh1_e = $&rsh1"
+echo "rest_e = $&rest"
+
+* rppd thermal noise against 4kT/R
+noise v(rcheck) Vtest lin 11 1k 2k 1
+setplot noise3
+let s = mean(onoise_spectrum * onoise_spectrum)
+let rppd_noise_ratio = s / (4 * 1.380649e-23 * $tk * $rcheck_ohm)
+echo "rppd_noise_ratio = $&rppd_noise_ratio"
+.endc
+.end

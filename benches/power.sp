@@ -1,0 +1,40 @@
+* power: quiescent supply power of the whole channel
+
+* supplies through their pad resistance
+vsupply vdd_pad 0 {vdd}
+rpad vdd_pad vdd 2
+vlogic vddd_pad 0 {vddd}
+rpadd vddd_pad vddd 2
+
+* strip, 30 pF and 1 nA of leakage
+cstrip in 0 30p
+ileak in 0 1n
+
+* test input at rest
+vtest test_src 0 1.0
+rtest test_src test 50
+
+* logic levels held: code 8, event mode, peak detector in reset
+vhigh logic_high 0 {vddd}
+rt3 logic_high trim3 1k
+rt2 0 trim2 1k
+rt1 0 trim1 1k
+rt0 0 trim0 1k
+rmode 0 trim_mode 1k
+rwrite 0 write 1k
+rread 0 read 1k
+rreset logic_high reset 1k
+
+xchan in test aout trim3 trim2 trim1 trim0 trim_mode write read reset disc peak vdd vddd 0 channel
+.include ../circuits/channel.spice
+
+* ADC input on aout, logic inputs on disc and peak
+caout aout 0 2p
+cdisc disc 0 5f
+cpeak peak 0 5f
+
+.tran 100n 40u
+.meas tran ivdd avg i(vsupply) from=30u to=40u
+.meas tran ivddd avg i(vlogic) from=30u to=40u
+.meas tran power_mw param='-(ivdd*vdd + ivddd*vddd)*1e3'
+.end

@@ -1,0 +1,40 @@
+* startup: bias cell on a slow supply ramp
+.param tramp=1m
+
+* supply ramp through the pad resistance
+vsupply vramp 0 pwl 0 0 {tramp} {vdd} {2*tramp} {vdd}
+rpad vramp vdd 2
+
+xbias ib_csa ib_sf ib_reset ib_sh ib_disc ib_pd iref_disc iref_dac vbl vdd 0 bias
+
+* each output into a pMOS diode, as in the blocks, through an ammeter
+vmcsa vdd lcsa 0
+xlcsa ib_csa ib_csa lcsa lcsa sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
+xlsf ib_sf ib_sf vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
+xlrst ib_reset ib_reset vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
+xlsh ib_sh ib_sh vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
+xldisc ib_disc ib_disc vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
+xlpd ib_pd ib_pd vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
+vmref vdd lref 0
+xlref iref_disc iref_disc lref lref sg13_hv_pmos w=16u l=10u ng=16 as=10p ad=9p ps=52u pd=48u
+xldac iref_dac iref_dac vdd vdd sg13_hv_pmos w=16u l=10u ng=16 as=10p ad=9p ps=52u pd=48u
+
+* vbl load, the shaper divider and the threshold resistor
+xrload vdd vbl 0 rppd w=1u l=1000u b=0
+
+.tran 5u {1.6*tramp}
+.control
+run
+meas tran imaster_amp avg i(vmcsa) from=1.5m to=1.6m
+meas tran iref_amp avg i(vmref) from=1.5m to=1.6m
+meas tran vbl_v avg v(vbl) from=1.5m to=1.6m
+let imaster_ua = imaster_amp*1e6
+let iref_ua = iref_amp*1e6
+let least = imaster_ua
+if iref_ua < imaster_ua
+  let least = iref_ua
+end
+print imaster_ua iref_ua vbl_v
+echo "ibias_ua = $&least"
+.endc
+.end

@@ -1,0 +1,82 @@
+* bias: beta multiplier, bandgap current, vbl buffer and bias mirrors
+.subckt bias ib_csa ib_sf ib_reset ib_sh ib_disc ib_pd iref_disc iref_dac vbl vdd vss
+
+* beta multiplier core, 10 uA
+XMN1 nbias nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u   ; master diode, Vgs about 0.9 V
+XMN2A pbias nbias nres vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u ; K = 4 as four copies of XMN1
+XMN2B pbias nbias nres vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMN2C pbias nbias nres vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMN2D pbias nbias nres vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XRB nres vss vss rppd w=1u l=54u b=0                                            ; sets 10 uA with K = 4
+XMP1 nbias pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u ; Vsg about 1 V at 10 uA
+XMP2 pbias pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
+
+* beta multiplier start-up
+XMS1 pbias kick vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u        ; pulls the pMOS gates down while kick is high
+XMS2 kick nbias vss vss sg13_hv_nmos w=4u l=1u ng=1 as=2p ad=2p ps=9u pd=9u            ; turns kick off once the core runs
+XMS3 kick vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; weak pull-up, under 0.2 uA
+
+* bias outputs, 10 uA sinks
+XMOCSA ib_csa nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMOSF ib_sf nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMORST ib_reset nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMOSH ib_sh nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMODISC ib_disc nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMOPD ib_pd nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+
+* bandgap current, Banba type
+XMPA bga pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u  ; long for matching between the legs
+XMPB bgb pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
+XQ1 vss vss bga pnpMPA a=2p p=6u
+XR1 bgb bgq vss rppd w=1u l=208u b=0                                         ; Ut ln 8 over R1, about 1 uA
+XQ2A vss vss bgq pnpMPA a=2p p=6u                                            ; eight copies of XQ1
+XQ2B vss vss bgq pnpMPA a=2p p=6u
+XQ2C vss vss bgq pnpMPA a=2p p=6u
+XQ2D vss vss bgq pnpMPA a=2p p=6u
+XQ2E vss vss bgq pnpMPA a=2p p=6u
+XQ2F vss vss bgq pnpMPA a=2p p=6u
+XQ2G vss vss bgq pnpMPA a=2p p=6u
+XQ2H vss vss bgq pnpMPA a=2p p=6u
+XR2A bga vss vss rppd w=1u l=2160u b=0                                       ; Vbe over R2, R2/R1 for a flat current
+XR2B bgb vss vss rppd w=1u l=2160u b=0
+
+* bandgap amplifier
+XMBT bgtail pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=4p ad=4p ps=17u pd=17u    ; 5 uA tail
+XMBP bgm bga bgtail vdd sg13_hv_pmos w=20u l=2u ng=2 as=7.5p ad=5p ps=31u pd=21u   ; wide for low offset
+XMBN bgo bgb bgtail vdd sg13_hv_pmos w=20u l=2u ng=2 as=7.5p ad=5p ps=31u pd=21u
+XMBL1 bgm bgm vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XMBL2 bgo bgm vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XCBG bgo vss cap_cmim w=20u l=20u                                           ; 0.6 pF dominant pole
+XMBG pgap bgo vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u        ; turns the pMOS input range into the legs' gate level
+XMBD pgap pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
+
+* bandgap start-up
+XMS4 bgo kickbg vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u        ; lifts the amplifier output while kickbg is low
+XMS5 kickbg pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u          ; copy of a leg, raises kickbg once the core runs
+XMS6 kickbg vdd vss vss sg13_hv_nmos w=0.5u l=100u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; weak pull-down
+
+* reference currents, sinks
+XMPR nref pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
+XMNR nref nref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XMIDISC iref_disc nref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XMIDAC iref_dac nref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+
+* vbl reference
+XMPV vblref pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
+XRV vblref vss vss rppd w=1u l=580u b=0                                     ; 0.35 V at the bandgap current
+
+* vbl buffer
+XMVT vbtail pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=4p ad=4p ps=17u pd=17u    ; 5 uA tail
+XMVP vbm vbl vbtail vdd sg13_hv_pmos w=20u l=2u ng=2 as=7.5p ad=5p ps=31u pd=21u
+XMVN vbo vblref vbtail vdd sg13_hv_pmos w=20u l=2u ng=2 as=7.5p ad=5p ps=31u pd=21u
+XMVL1 vbm vbm vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XMVL2 vbo vbm vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XMVS vbl vbo vss vss sg13_hv_nmos w=8u l=1u ng=2 as=3p ad=2p ps=14u pd=10u        ; sink stage, about 30 uA
+XMVU vbl pbias vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=10p ad=8p ps=45u pd=36u    ; 20 uA pull-up
+XCVM vbl vbo cap_cmim w=15u l=15u                                                 ; Miller, 0.34 pF
+XCVL vbl vss cap_cmim w=30u l=30u                                                 ; 1.35 pF local decoupling
+
+* wire loads
+XCW1 vbl vss cparasitic c=30f      ; 300 um to the shaper, discriminator and peak detector
+XCW2 nbias vss cparasitic c=20f    ; 200 um of gate line to the output mirrors
+.ends bias

@@ -1,0 +1,73 @@
+* peak_detector: two-phase peak detector with hold capacitor
+.subckt peak_detector vsh hold aout write read reset peak_hv vbl vdd vss ib_pd
+
+* phase inversions
+XIWn pd_write_b write vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XIWp pd_write_b write vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+XIRn pd_read_b read vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XIRp pd_read_b read vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+
+* bias
+XPB1 ib_pd ib_pd vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=4p ad=2p ps=18u pd=9u ; takes the 10 uA port current
+XPB2 pd_nbias ib_pd vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u ; 5 uA
+XNB1 pd_nbias pd_nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+
+* complementary input pair, in+ on hold, in- on pd_ina
+XNT pd_ntail pd_nbias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=4p ad=2p ps=18u pd=9u ; 10 uA
+XNI1 pd_dp1 pd_ina pd_ntail vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XNI2 pd_dp2 hold pd_ntail vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XPT pd_ptail ib_pd vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=4p ad=2p ps=18u pd=9u ; 10 uA
+XPI1 pd_dn1 pd_ina pd_ptail pd_ptail sg13_hv_pmos w=8u l=4u ng=2 as=4p ad=2p ps=18u pd=9u ; body on source for input range
+XPI2 pd_dn2 hold pd_ptail pd_ptail sg13_hv_pmos w=8u l=4u ng=2 as=4p ad=2p ps=18u pd=9u
+
+* loads and current summing
+XPD1 pd_dp1 pd_dp1 vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XPD2 pd_dp2 pd_dp2 vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XPC pd_dn2 pd_dp1 vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u ; nMOS pair minus side into the pull-down
+XND1 pd_dn1 pd_dn1 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u
+XND2 pd_dn2 pd_dn2 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u
+XNC pd_dp2 pd_dn1 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u ; pMOS pair plus side into the pull-up
+XPO pd_out pd_dp2 vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XNO pd_out pd_dn2 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u
+XCW1 pd_out vss cparasitic c=5f ; 50 um internal route
+
+* input selection
+XSAn vsh pd_read_b pd_ina vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; signal in except in read
+XSAp vsh read pd_ina vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+XSBn aout read pd_ina vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; buffer feedback in read
+XSBp aout pd_read_b pd_ina vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+
+* output selection
+XSGn pd_out write pd_gate vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; charger drive in write
+XSGp pd_out pd_write_b pd_gate vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+XSOn pd_out read aout vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; buffer output in read
+XSOp pd_out pd_read_b aout vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+XPG pd_gate write vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; charger off outside write
+
+* charger, one way
+XPDG pd_gate pd_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5u ; diode keeps the write loop single-pole
+XPCH hold pd_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5u ; copy of the diode into Ch
+XCH hold vss cap_cmim w=36.3u l=36.3u ; Ch 2 pF
+
+* peak-found comparator
+XPCM pd_cmp pd_gate vdd vdd sg13_hv_pmos w=16u l=1u ng=8 as=5p ad=4p ps=25u pd=20u ; 8 x charger, trips near 8 nA of charge
+XNCM pd_cmp pd_nbias vss vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; about 60 nA
+XPNR1 pd_nor pd_write_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u ; no charge and in write
+XPNR2 pd_found pd_cmp pd_nor vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+XNNR1 pd_found pd_write_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XNNR2 pd_found pd_cmp vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XIP1n pd_found_b pd_found vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XIP1p pd_found_b pd_found vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+XIP2n peak_hv pd_found_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XIP2p peak_hv pd_found_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+
+* local reset level
+XRT pd_rtail ib_pd vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u ; 5 uA
+XRI1 pd_rmirror vbl pd_rtail pd_rtail sg13_hv_pmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XRI2 pd_rst pd_rst pd_rtail pd_rtail sg13_hv_pmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u ; unity-gain follower of vbl
+XRN1 pd_rmirror pd_rmirror vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u
+XRN2 pd_rst pd_rmirror vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u
+XCR pd_rst vss cap_cmim w=10u l=10u ; holds the level while Ch is switched in
+XSR hold reset pd_rst vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; reset switch
+
+.ends peak_detector
