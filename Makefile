@@ -4,7 +4,24 @@ BUILD := build/logic
 RTL   := rtl/channel_logic.sv
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: cosim logic-bench
+.PHONY: all setup cosim logic-bench channel test signoff
+
+all: cosim
+
+# Python packages for the benches' measurements and the tests
+setup:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# whole channel at typical, with its figures
+channel: setup cosim
+	signoff sim signoff/channel.toml channel --corner tt
+
+test: setup
+	python3 -m pytest -q tests
+
+# every configuration, every corner
+signoff: cosim
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 
 # d_cosim image for ngspice
 cosim: $(BUILD)/channel_logic.vvp

@@ -45,15 +45,18 @@ let vsg1 = v(vdd) - v(in)
 let out_in_mv = 1000 * (v(out) - v(in))
 echo "vsg1_v = $&vsg1"
 echo "out_minus_in_mv = $&out_in_mv"
-ac dec 40 1k 1g
+ac dec 40 1 1g
+let a0 = mag(v(out) / v(in))
+let a0_db = 20 * log10(a0[0])
+echo "open_loop_gain_db = $&a0_db"
 let t = v(in2) / v(in) - 1
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_hz when tmag=1 fall=1
 meas ac ph_ugf find tph at=ugf_hz
 let pm = 180 + ph_ugf
-let t0 = tmag[0]
-let dc_loop_db = 20 * log10(t0)
+meas ac t1k find tmag at=1k
+let dc_loop_db = 20 * log10(t1k)
 echo "pm_deg = $&pm"
 echo "ugf_hz = $&ugf_hz"
 echo "loop_gain_1khz_db = $&dc_loop_db"

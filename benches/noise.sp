@@ -44,26 +44,34 @@ set tk = $&tk
 tran 5n 8u 0 10n
 meas tran base avg v(vsh) from=1.5u to=1.99u
 meas tran peak max v(vsh) from=2u to=8u
-meas tran tpeak when v(vsh)=peak from=2u to=8u
 let q_e = 200e-15 * 0.04 / 1.602177e-19
 let gain_v_e = (peak - base) / q_e
 let gain_mv_fc = (peak - base) / 8 * 1000
-let peaking_us = (tpeak - 2u) * 1e6
 set gain_v_e = $&gain_v_e
 echo "gain_mv_fc = $&gain_mv_fc"
-echo "peaking_us = $&peaking_us"
 
 * noise at vsh
 noise v(vsh) Vtest dec 20 10 100meg 1
 setplot noise2
 let enc = onoise_total / $gain_v_e
-let m1 = "onoise_total_n.xcsa.xm1.nsg13_hv_pmos" / $gain_v_e
+
+* Per-device sums over every noise source of the device. The kit's OSDI models also list
+* a device-level entry that does not hold that device's total, so it is not used.
+let m1sq = 0
+let mfsq = 0
+foreach source flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+  let m1sq = m1sq + "onoise_total_n.xcsa.xm1.nsg13_hv_pmos_$source"^2
+  let mfsq = mfsq + "onoise_total_n.xcsa.xmf.nsg13_hv_pmos_$source"^2
+end
+let rshsq = 0
+foreach piece xrf1.nr1_body xrf2.nr1_body xrf3.nr1_body xrf4.nr1_body xrf5.nr1_body xrf6.nr1_body xrf7.nr1_body xrf8.nr1_body xrf9.nr1_body xrf10.nr1_body
+  let rshsq = rshsq + "onoise_total_n.xsh.$piece thermal noise"^2
+end
+let m1 = sqrt(m1sq) / $gain_v_e
 let m1_flicker = "onoise_total_n.xcsa.xm1.nsg13_hv_pmos_flicker" / $gain_v_e
-let mf = "onoise_total_n.xcsa.xmf.nsg13_hv_pmos" / $gain_v_e
+let mf = sqrt(mfsq) / $gain_v_e
 let leak = onoise_total_rshot / $gain_v_e
-let rsh2 = "onoise_total_n.xsh.xrf1.nr1"^2 + "onoise_total_n.xsh.xrf2.nr1"^2 + "onoise_total_n.xsh.xrf3.nr1"^2 + "onoise_total_n.xsh.xrf4.nr1"^2 + "onoise_total_n.xsh.xrf5.nr1"^2
-let rsh2 = rsh2 + "onoise_total_n.xsh.xrf6.nr1"^2 + "onoise_total_n.xsh.xrf7.nr1"^2 + "onoise_total_n.xsh.xrf8.nr1"^2 + "onoise_total_n.xsh.xrf9.nr1"^2 + "onoise_total_n.xsh.xrf10.nr1"^2
-let rsh1 = sqrt(rsh2) / $gain_v_e
+let rsh1 = sqrt(rshsq) / $gain_v_e
 let leak_mf = sqrt(leak^2 + mf^2)
 let rest = sqrt(enc^2 - m1^2 - mf^2 - leak^2 - rsh1^2)
 echo "enc_e = $&enc"

@@ -10,8 +10,10 @@ XMC gain vcasc x vdd sg13_hv_pmos w=100u l=0.5u ng=10 as=30p ad=25p ps=126u pd=1
 * Its gate sits on vdd and a resistor sets the current: any mirrored bias current would
 * be scaled up 54 times right at the drain of M1, where its noise adds to the input.
 XMSINK x vdd sinksource vss sg13_hv_nmos w=108u l=4u ng=12 as=31.5p ad=27p ps=133u pd=114u   ; 540 uA, cascode on RSINK, long L
-XRSINK1 sinksource sinkmid vss rppd w=5u l=29u b=0   ; two in series, about 3.4 kOhm, gm of the pair about 0.25 mS
-XRSINK2 sinkmid vss vss rppd w=5u l=29u b=0
+XRSINK1 sinksource sinkres1 vss rppd w=5u l=14.5u b=0   ; four in series, 3 kOhm, gm of the pair about 0.3 mS
+XRSINK2 sinkres1 sinkres2 vss rppd w=5u l=14.5u b=0
+XRSINK3 sinkres2 sinkres3 vss rppd w=5u l=14.5u b=0
+XRSINK4 sinkres3 vss vss rppd w=5u l=14.5u b=0
 
 * cascoded load at the gain node
 XMLC gain vcasn loadcascode vss sg13_hv_nmos w=12u l=1u ng=2 as=6p ad=3p ps=26u pd=13u   ; cascode
@@ -69,28 +71,28 @@ XRFL8 loadfilter7 loadfilter8 vss rppd w=0.5u l=384.6u b=0
 XRFL9 loadfilter8 loadfilter9 vss rppd w=0.5u l=384.6u b=0
 XRFL10 loadfilter9 vload vss rppd w=0.5u l=384.6u b=0
 XCFL vload vss cap_cmim w=73u l=73u   ; 8 pF, corner near 10 kHz
-XRFC1 cascref cascfilter1 vss rppd w=0.5u l=192.3u b=0   ; 1 MOhm in ten pieces
-XRFC2 cascfilter1 cascfilter2 vss rppd w=0.5u l=192.3u b=0
-XRFC3 cascfilter2 cascfilter3 vss rppd w=0.5u l=192.3u b=0
-XRFC4 cascfilter3 cascfilter4 vss rppd w=0.5u l=192.3u b=0
-XRFC5 cascfilter4 cascfilter5 vss rppd w=0.5u l=192.3u b=0
-XRFC6 cascfilter5 cascfilter6 vss rppd w=0.5u l=192.3u b=0
-XRFC7 cascfilter6 cascfilter7 vss rppd w=0.5u l=192.3u b=0
-XRFC8 cascfilter7 cascfilter8 vss rppd w=0.5u l=192.3u b=0
-XRFC9 cascfilter8 cascfilter9 vss rppd w=0.5u l=192.3u b=0
-XRFC10 cascfilter9 vcasc vss rppd w=0.5u l=192.3u b=0
-XCFC vcasc vdd cap_cmim w=36.5u l=36.5u   ; 2 pF
-XRFD1 casdref casdfilter1 vss rppd w=0.5u l=38.5u b=0   ; 200 kOhm
-XRFD2 casdfilter1 casdfilter2 vss rppd w=0.5u l=38.5u b=0
-XRFD3 casdfilter2 casdfilter3 vss rppd w=0.5u l=38.5u b=0
-XRFD4 casdfilter3 casdfilter4 vss rppd w=0.5u l=38.5u b=0
-XRFD5 casdfilter4 casdfilter5 vss rppd w=0.5u l=38.5u b=0
-XRFD6 casdfilter5 casdfilter6 vss rppd w=0.5u l=38.5u b=0
-XRFD7 casdfilter6 casdfilter7 vss rppd w=0.5u l=38.5u b=0
-XRFD8 casdfilter7 casdfilter8 vss rppd w=0.5u l=38.5u b=0
-XRFD9 casdfilter8 casdfilter9 vss rppd w=0.5u l=38.5u b=0
-XRFD10 casdfilter9 vcasd vss rppd w=0.5u l=38.5u b=0
-XCFD vcasd vdd cap_cmim w=30u l=30u   ; 1.35 pF
+XRFC1 cascref cascfilter1 vss rppd w=0.5u l=384.6u b=0   ; 2 MOhm in ten pieces
+XRFC2 cascfilter1 cascfilter2 vss rppd w=0.5u l=384.6u b=0
+XRFC3 cascfilter2 cascfilter3 vss rppd w=0.5u l=384.6u b=0
+XRFC4 cascfilter3 cascfilter4 vss rppd w=0.5u l=384.6u b=0
+XRFC5 cascfilter4 cascfilter5 vss rppd w=0.5u l=384.6u b=0
+XRFC6 cascfilter5 cascfilter6 vss rppd w=0.5u l=384.6u b=0
+XRFC7 cascfilter6 cascfilter7 vss rppd w=0.5u l=384.6u b=0
+XRFC8 cascfilter7 cascfilter8 vss rppd w=0.5u l=384.6u b=0
+XRFC9 cascfilter8 cascfilter9 vss rppd w=0.5u l=384.6u b=0
+XRFC10 cascfilter9 vcasc vss rppd w=0.5u l=384.6u b=0
+XCFC vcasc vdd cap_cmim w=51.6u l=51.6u   ; 4 pF
+XRFD1 casdref casdfilter1 vss rppd w=0.5u l=384.6u b=0   ; 2 MOhm in ten pieces
+XRFD2 casdfilter1 casdfilter2 vss rppd w=0.5u l=384.6u b=0
+XRFD3 casdfilter2 casdfilter3 vss rppd w=0.5u l=384.6u b=0
+XRFD4 casdfilter3 casdfilter4 vss rppd w=0.5u l=384.6u b=0
+XRFD5 casdfilter4 casdfilter5 vss rppd w=0.5u l=384.6u b=0
+XRFD6 casdfilter5 casdfilter6 vss rppd w=0.5u l=384.6u b=0
+XRFD7 casdfilter6 casdfilter7 vss rppd w=0.5u l=384.6u b=0
+XRFD8 casdfilter7 casdfilter8 vss rppd w=0.5u l=384.6u b=0
+XRFD9 casdfilter8 casdfilter9 vss rppd w=0.5u l=384.6u b=0
+XRFD10 casdfilter9 vcasd vss rppd w=0.5u l=384.6u b=0
+XCFD vcasd vdd cap_cmim w=51.6u l=51.6u   ; 4 pF, with the MD gate
 
 * replica of M1 and MD at 1/120
 XM1R drain1replica inreplica vdd vdd sg13_hv_pmos w=22u l=0.5u ng=1 as=11p ad=11p ps=45u pd=45u   ; one M1 finger, 5 uA, widened 10 % for the edge

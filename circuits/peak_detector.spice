@@ -21,14 +21,14 @@ XPI1 pd_dn1 pd_ina pd_ptail pd_ptail sg13_hv_pmos w=8u l=4u ng=2 as=4p ad=2p ps=
 XPI2 pd_dn2 hold pd_ptail pd_ptail sg13_hv_pmos w=8u l=4u ng=2 as=4p ad=2p ps=18u pd=9u
 
 * loads and current summing
-XPD1 pd_dp1 pd_dp1 vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
-XPD2 pd_dp2 pd_dp2 vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
-XPC pd_dn2 pd_dp1 vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u ; nMOS pair minus side into the pull-down
-XND1 pd_dn1 pd_dn1 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u
-XND2 pd_dn2 pd_dn2 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u
-XNC pd_dp2 pd_dn1 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u ; pMOS pair plus side into the pull-up
-XPO pd_out pd_dp2 vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
-XNO pd_out pd_dn2 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u
+XPD1 pd_dp1 pd_dp1 vdd vdd sg13_hv_pmos w=8u l=8u ng=2 as=4p ad=2p ps=18u pd=9u
+XPD2 pd_dp2 pd_dp2 vdd vdd sg13_hv_pmos w=8u l=8u ng=2 as=4p ad=2p ps=18u pd=9u
+XPC pd_dn2 pd_dp1 vdd vdd sg13_hv_pmos w=8u l=8u ng=2 as=4p ad=2p ps=18u pd=9u ; nMOS pair minus side into the pull-down
+XND1 pd_dn1 pd_dn1 vss vss sg13_hv_nmos w=4u l=8u ng=1 as=2p ad=2p ps=9u pd=9u
+XND2 pd_dn2 pd_dn2 vss vss sg13_hv_nmos w=4u l=8u ng=1 as=2p ad=2p ps=9u pd=9u
+XNC pd_dp2 pd_dn1 vss vss sg13_hv_nmos w=4u l=8u ng=1 as=2p ad=2p ps=9u pd=9u ; pMOS pair plus side into the pull-up
+XPO pd_out pd_dp2 vdd vdd sg13_hv_pmos w=8u l=8u ng=2 as=4p ad=2p ps=18u pd=9u
+XNO pd_out pd_dn2 vss vss sg13_hv_nmos w=4u l=8u ng=1 as=2p ad=2p ps=9u pd=9u
 XCW1 pd_out vss cparasitic c=5f ; 50 um internal route
 
 * input selection
@@ -45,12 +45,15 @@ XSOp pd_out pd_read_b aout vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u p
 XPG pd_gate write vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; charger off outside write
 
 * charger, one way
-XPDG pd_gate pd_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5u ; diode keeps the write loop single-pole
-XPCH hold pd_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5u ; copy of the diode into Ch
+XPDG pd_gate pd_gate vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; diode keeps the write loop single-pole
+XPCH hold pd_gate pd_charge vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; copy of the diode into Ch
+* The amplifier output sits at a rail outside write and dumps into the charger when write
+* closes, so the charge current is capped at 5 uA (2.5 V/us on Ch) to stop hold overshooting.
+XPL pd_charge ib_pd vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u ; half the 10 uA bias diode
 XCH hold vss cap_cmim w=36.3u l=36.3u ; Ch 2 pF
 
 * peak-found comparator
-XPCM pd_cmp pd_gate vdd vdd sg13_hv_pmos w=16u l=1u ng=8 as=5p ad=4p ps=25u pd=20u ; 8 x charger, trips near 8 nA of charge
+XPCM pd_cmp pd_gate vdd vdd sg13_hv_pmos w=8u l=0.5u ng=4 as=3p ad=2p ps=15u pd=10u ; 8 x charger, trips near 8 nA of charge
 XNCM pd_cmp pd_nbias vss vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; about 60 nA
 XPNR1 pd_nor pd_write_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u ; no charge and in write
 XPNR2 pd_found pd_cmp pd_nor vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u

@@ -1,0 +1,64 @@
+* pulse: 20 fC and 80 fC events with 50 us after each
+
+* supplies through their pad resistance
+vsupply vdd_pad 0 {vdd}
+rpad vdd_pad vdd 2
+vlogic vddd_pad 0 {vddd}
+rpadd vddd_pad vddd 2
+
+* strip, 30 pF and 1 nA of leakage
+cstrip in 0 30p
+ileak in 0 1n
+
+* 100 mV (20 fC) at 2 us, 400 mV (80 fC) at 52 us, into 200 fF
+vtest test_src 0 pwl 0 1.0 2u 1.0 2.01u 0.9 52u 0.9 52.01u 0.5
+rtest test_src test 50
+
+* peak detector phases as the sequencer gives them, code 8
+vhigh logic_high 0 {vddd}
+rt3 logic_high trim3 1k
+rt2 0 trim2 1k
+rt1 0 trim1 1k
+rt0 0 trim0 1k
+rmode 0 trim_mode 1k
+vwrite write_src 0 pwl 0 0 2.3u 0 2.301u {vddd} 5u {vddd} 5.001u 0 52.3u 0 52.301u {vddd} 55u {vddd} 55.001u 0
+rwrite write_src write 50
+vread read_src 0 pwl 0 0 5u 0 5.001u {vddd} 12u {vddd} 12.001u 0 55u 0 55.001u {vddd} 62u {vddd} 62.001u 0
+rread read_src read 50
+vreset reset_src 0 pwl 0 {vddd} 2.2u {vddd} 2.201u 0 12.1u 0 12.101u {vddd} 52.2u {vddd} 52.201u 0 62.1u 0 62.101u {vddd}
+rreset reset_src reset 50
+
+xchan in test aout trim3 trim2 trim1 trim0 trim_mode write read reset disc peak vdd vddd 0 channel
+.include ../circuits/channel.spice
+caout aout 0 2p
+cdisc disc 0 5f
+cpeak peak 0 5f
+
+.tran 20n 102u
+.control
+run
+meas tran baseline avg v(xchan.vsh) from=1u to=2u
+meas tran small_peak max v(xchan.vsh) from=2u to=10u
+meas tran large_peak max v(xchan.vsh) from=52u to=60u
+meas tran tail_low min v(xchan.vsh) from=56u to=102u
+* peak time from the 99.9 % crossings on either side
+let small_level = baseline + 0.999*(small_peak - baseline)
+let large_level = baseline + 0.999*(large_peak - baseline)
+meas tran small_before when v(xchan.vsh)=$&small_level rise=1 from=2u to=10u
+meas tran small_after when v(xchan.vsh)=$&small_level fall=1 from=2u to=10u
+meas tran large_before when v(xchan.vsh)=$&large_level rise=1 from=52u to=60u
+meas tran large_after when v(xchan.vsh)=$&large_level fall=1 from=52u to=60u
+let large_read = (large_before + large_after)/2 + 5u
+meas tran large_held find v(aout) at=$&large_read
+let gain_mv_fc = (small_peak - baseline)/20*1e3
+let large_gain_mv_fc = (large_peak - baseline)/80*1e3
+let peaking_us = ((small_before + small_after)/2 - 2.01u)*1e6
+let undershoot = (baseline - tail_low)/(large_peak - baseline)*100
+let undershoot_pct = undershoot
+if undershoot < 0
+  let undershoot_pct = 0
+end
+let hold_error_mv = abs(large_held - large_peak)*1e3
+print gain_mv_fc large_gain_mv_fc peaking_us undershoot_pct hold_error_mv
+.endc
+.end
