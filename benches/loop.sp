@@ -54,7 +54,9 @@ let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_hz when tmag=1 fall=1
 meas ac ph_ugf find tph at=ugf_hz
-let pm = 180 + ph_ugf
+* cph can start a full turn away, so the phase is folded into (-360, 0]
+let ph_folded = ph_ugf - 360 * ceil(ph_ugf / 360)
+let pm = 180 + ph_folded
 meas ac t1k find tmag at=1k
 let dc_loop_db = 20 * log10(t1k)
 echo "pm_deg = $&pm"

@@ -1,0 +1,86 @@
+# Readout channel for gamma spectrometry, IHP SG13G2
+
+This IP is one charge-sensitive readout channel for a 30 pF silicon strip. It is built for an industrial
+gamma-spectrometry chip in IHP SG13G2, with sg13_hv MOS on the analog side, from 3.0 to 3.6 V and -40 to 85 C.
+A dual-cascode charge amplifier integrates the strip's charge on a 300 fF MIM capacitor and is reset
+continuously by a MOS device. Ten copies of that device and a 3 pF MIM capacitor cancel the reset pole and
+feed a CR-RC2 shaper (2 us peaking, 20 mV/fC). A leading-edge discriminator with a 4-bit threshold trim
+fires at 1 fC, and a two-phase peak detector holds the amplitude on 2 pF. A beta multiplier and a bandgap
+current bias the channel. 1.2 V logic runs the trim search and the peak detector's phases.
+
+The dual cascode follows "Front-End ASIC for a Silicon Compton Telescope", Section II: a second cascode MD
+carries the full input current at about a third of the input width, so that the input pMOS's drain
+capacitance and output resistance no longer cut the gain, and Miller charge no longer spoils the pole-zero
+cancellation.
+
+```
+ strip 30 pF, 1 nA        vref_in                            vbl 0.35 V
+   |                         |                                  |
+ in o--+--[ csa ]-- out --[ Cpz 3 pF | Mpz x10 ]--> [ shaper stage 1 ] --> v1 --> [ shaper stage 2 ] --> vsh
+       |  Cf 300 fF, Mf                                                                          |
+ test o--||-- 200 fF                                                        +----------------------+------+
+                                                                            |                             |
+            vthr = vbl + Rth (Ishift + I1fC or Ihalf + Itrim) --> [ discriminator ]     [ peak detector, 2 pF ] --> aout
+                                                [ trim_dac ] ^          | disc                ^ | peak
+                                                             |          v                     | v
+ vddd o----------------------------------- level_up / level_down <--> [ logic: trim search, event sequencer ]
+```
+
+## Results
+
+Figures are from the schematic (estimated wire loads and junction areas, no extracted layout yet).
+RESULTS_TABLE
+
+Known limitations of this first cut:
+
+- ENC at 30 pF is over the specification's 380 e at typical. Bias-cell noise reaching the charge
+  amplifier's load and cascodes, and the input device's gate resistance, are the largest terms after M1.
+- The held amplitude of a small event sits 10 to 20 mV above its shaped peak, and that of an 80 fC event
+  about 7 mV above, against the 3 mV goal. The channel bench therefore judges only the 80 fC hold.
+- The gain per test charge is 5 % lower at 2 fC than at 80 fC.
+- The baseline moves by 3.7 fC for each nA of leakage (a DC-coupled shaper without a baseline holder).
+  The gain per absolute charge follows the MIM corner by up to 10 %, because Ctest and Cf are both cap_cmim.
+- The co-simulated logic is not in the power figure (the level shifters' 1.2 V supply is).
+
+## Getting started
+
+On a fresh machine of this project's kind (the kit in `$PDK_ROOT/ihp-sg13g2`, ngspice, Icarus Verilog and
+`signoff` on the path), one command runs the whole channel at typical, with its logic, and prints its
+figures:
+
+    make channel
+
+and one runs the tests:
+
+    make test
+
+`make signoff` runs every configuration in `signoff/` at every corner. `.ci/run` does all of this from a
+clean clone, installing the Python packages of `requirements.txt` and the Debian packages it needs.
+
+## Sign-off
+
+The project needs the `signoff` tool, which judges the benches' figures against the locked limits in
+`signoff/channel.limits.toml` (included by `signoff/channel.toml`). Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
+with its best figure and reason.
+
+## Blocks and benches
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block (csa, shaper, discriminator, trim_dac, peak_detector, bias, level_up, level_down) and channel.spice, which joins them |
+| benches/ | plain ngspice decks, one a bench of `signoff/channel.toml`, and the linearity bench's measurement step |
+| rtl/, tb/ | the trim search and event sequencer in SystemVerilog, its d_cosim wrapper, and its Icarus bench |
+| model/ | measurement code (nonlinearity and linear range) |
+| tests/ | pytest, with its own inputs in tests/cases/ |
+| doc/ | design review table and design failures |
+
+Wire loads in the schematics are the kit's `cparasitic` capacitor at 0.1 fF per um of estimated route.
+Nets inside a block are taken as 20 to 50 um long and nets between blocks as 100 to 300 um, from a
+floorplan with the blocks side by side in signal order. Each load's comment gives its length.
+Every MOS carries its junction areas and perimeters for 0.5 um source and drain strips.
+
+The channel bench runs the logic in ngspice's d_cosim under Icarus (`make cosim` builds it from source).
+The logic's outputs reach the level shifters through the kit's sg13g2_buf_1 cells. Because the logic drives 0
+on every output at the operating point, which leaves the hold capacitor without a DC path, that bench sets
+ngspice's rshunt to 1 TOhm.
