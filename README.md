@@ -28,8 +28,29 @@ cancellation.
 
 ## Results
 
-Figures are from the schematic (estimated wire loads and junction areas, no extracted layout yet).
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/channel.toml` on the schematic (estimated wire
+loads and junction areas, no extracted layout yet), at the locked corners tt (3.3 V, 27 C), ss_cold
+(3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The loop figure at ss_cold is from
+`signoff sim signoff/channel.toml loop --corner ss_cold`, after the bench's phase folding was mended.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| function_tt: trims, shapes, fires at 1 fC, holds the peak | pass | pass | | met |
+| function, every corner | pass | pass | fail at ss_hot, ff_hot | pending |
+| ENC at 30 pF (estimate from .noise) | at most 380 e | 403.7 e | 501.0 e at ff_hot | pending |
+| Gain at the shaper output (20 fC) | 18 to 22 mV/fC | 18.86 | 15.89 at ff_hot | pending |
+| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.259 % | 0.956 % at ff_hot | pending |
+| Linear range above baseline | at least 1.6 V | 1.944 V | 1.415 V at ff_hot | pending |
+| Undershoot after 80 fC | at most 1 % | 0.0002 % | 0.164 % at ss_hot | met |
+| Charge amplifier loop phase margin, 30 pF | at least 55 deg | 74.7 deg | 73.9 deg at ff_hot | met |
+| Supply power, quiescent | at most 6 mW | 3.35 mW | | met |
+| Least other phase margin (shaper, peak detector) | at least 45 deg | 61.9 deg | 60.4 deg at ff_hot | met |
+| Bias core current after a 1 ms ramp, -40 and 85 C | at least 1 uA | 2.40 uA | 2.16 uA at ss_cold | met |
+| Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.6 mV | 66.2 mV at ff_hot | missed |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | met |
+| Threshold error after trim, model rows, flow rows | | not built | | pending |
+
+The pulse bench gives a peaking time of 2.23 us at tt. CI's wall time for this run was about 6 minutes on 8 cores.
 
 Known limitations of this first cut:
 
