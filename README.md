@@ -28,10 +28,10 @@ cancellation.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/channel.toml` on the schematic (estimated wire
-loads and junction areas, no extracted layout yet), at the locked corners tt (3.3 V, 27 C), ss_cold
-(3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The loop figure at ss_cold is from
-`signoff sim signoff/channel.toml loop --corner ss_cold`, after the bench's phase folding was mended.
+All figures below come from the run of `signoff run signoff/channel.toml` that `.ci/run` made on a clean
+clone of this tree, on the schematic (estimated wire loads and junction areas, no extracted layout yet).
+It ended SIGNOFF OPEN. The corners are the locked ones: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C),
+ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C).
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ loads and junction areas, no extracted layout yet), at the locked corners tt (3.
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | met |
 | Threshold error after trim, model rows, flow rows | | not built | | pending |
 
-The pulse bench gives a peaking time of 2.23 us at tt. CI's wall time for this run was about 6 minutes on 8 cores.
+The pulse bench gives a peaking time of 2.23 us at tt. That CI run took 5 minutes of wall time on 8 cores (27 CPU-minutes).
 
 Known limitations of this first cut:
 
