@@ -27,7 +27,7 @@ that covers it. "To come" marks a test that is not built yet; such items stand i
        at most 0.3 mV. Building the logic showed that Ihalf on top of the code shifts the
        residual the wrong way, so the discriminator puts the trim-mode threshold half an LSB below
        the code (see the design failures).
-     - Logic bench (trial order, final codes). The trim row with 20 samples is to come.
+     - Logic bench (trial order, final codes). The trim row with 20 samples (trim bench).
    * - R3
      - Threshold currents from the beta multiplier drift with temperature, so the 1 fC step
        spans 0.6 to 1.5 fC.
@@ -63,7 +63,7 @@ that covers it. "To come" marks a test that is not built yet; such items stand i
      - medium
      - Search from the operating point, thresholds by bisection with the code applied
        statically, samples in parallel, faults on short benches.
-     - The trim bench is to come. CI wall time is recorded in the README.
+     - The trim bench, about 3.5 CPU-minutes a sample. CI wall time is recorded in the README.
    * - R9
      - Rsh1's resistor type moves the peaking time or the gain.
      - medium

@@ -1,0 +1,130 @@
+"""Trim bench: the logic's search on the transistors, then the threshold by bisection on test charge.
+
+The search runs in d_cosim from the operating point. The thresholds are then found with the code
+held by static sources, for the trimmed code and for code 8, in a deck whose devices come in the
+same order, so that both decks draw the same mismatch sample."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+RUN = Path(os.environ["SIGNOFF_DIR"])
+HEADER = Path(os.environ["SIGNOFF_HEADER"])
+NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+FEMTOCOULOMB_STEP = 5e-3            # volts on 200 fF for 1 fC
+BISECTION_STEPS = 8                 # 2.5 fC / 256, about 0.01 fC
+LOGIC_HALF = 0.55
+
+CHANNEL = f"""
+vsupply vdd_pad 0 {{vdd}}
+rpad vdd_pad vdd 2
+vlogic vddd_pad 0 {{vddd}}
+rpadd vddd_pad vddd 2
+cstrip in 0 30p
+ileak in 0 1n
+rtest test_src test 50
+xchan in test aout trim3 trim2 trim1 trim0 trim_mode write read reset disc peak vdd vddd 0 channel
+.include {ROOT / 'circuits/channel.spice'}
+caout aout 0 2p
+xbuf3 trim3 trim3_l vddd 0 sg13g2_buf_1
+xbuf2 trim2 trim2_l vddd 0 sg13g2_buf_1
+xbuf1 trim1 trim1_l vddd 0 sg13g2_buf_1
+xbuf0 trim0 trim0_l vddd 0 sg13g2_buf_1
+xbufm trim_mode mode_l vddd 0 sg13g2_buf_1
+xbufw write write_l vddd 0 sg13g2_buf_1
+xbufr read read_l vddd 0 sg13g2_buf_1
+xbufs reset reset_l vddd 0 sg13g2_buf_1
+"""
+
+SEARCH = """
+vtest test_src 0 1.0
+vclock clock_src 0 pulse 0 {vddd} 25n 1n 1n 49n 100n
+rclock clock_src clk 50
+cclock clk 0 10f
+vrst rst_src 0 pwl 0 0 1u 0 1.001u {vddd}
+rrst rst_src rst_n 50
+crst rst_n 0 10f
+vstart start_src 0 pwl 0 0 1.5u 0 1.501u {vddd} 1.8u {vddd} 1.801u 0
+rstart start_src trim_start 50
+cstart trim_start 0 10f
+vdone read_done 0 0
+* The logic drives 0 on every output at the operating point, so hold floats until reset arrives.
+.option rshunt=1e12
+.model to_digital adc_bridge(in_low=0.6 in_high=0.6)
+abridge_in [clk rst_n trim_start disc peak read_done] [clk_d rst_n_d trim_start_d disc_d peak_d read_done_d] to_digital
+.model channel_logic_model d_cosim simulation="ivlng" sim_args=["./channel_logic.vvp"]
+alogic [read_done_d peak_d disc_d trim_start_d rst_n_d clk_d]
++ [pileup_d hit_d trim_limit_d trim_done_d reset_d read_d write_d trim_mode_d trim3_d trim2_d trim1_d trim0_d] channel_logic_model
+.model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=1n t_fall=1n)
+abridge_out [pileup_d hit_d trim_limit_d trim_done_d reset_d read_d write_d trim_mode_d trim3_d trim2_d trim1_d trim0_d]
++ [pileup hit trim_limit trim_done reset_l read_l write_l mode_l trim3_l trim2_l trim1_l trim0_l] to_analog
+.tran 20n 15u
+.control
+run
+meas tran done_at when v(trim_done)=0.55 rise=1
+meas tran bit3 find v(trim3) at=14.9u
+meas tran bit2 find v(trim2) at=14.9u
+meas tran bit1 find v(trim1) at=14.9u
+meas tran bit0 find v(trim0) at=14.9u
+let code = (bit3 gt 0.55)*8 + (bit2 gt 0.55)*4 + (bit1 gt 0.55)*2 + (bit0 gt 0.55)
+echo "searched_code $&code"
+.endc
+.end
+"""
+
+
+def threshold_deck(codes):
+    """Static code, event mode, peak detector in reset; bisection on the test charge for each code."""
+    lines = [".param qfc=0 c3=1 c2=0 c1=0 c0=0",
+             f"vtest test_src 0 pwl 0 1.0 1u 1.0 1.01u {{1.0 - qfc*{FEMTOCOULOMB_STEP}}}",
+             *(f"vbit{bit} trim{bit}_l 0 {{c{bit}*vddd}}" for bit in range(4)),
+             "vmode mode_l 0 0", "vwrite write_l 0 0", "vread read_l 0 0", "vreset reset_l 0 {vddd}",
+             ".tran 20n 4u", ".control"]
+    for code in codes:
+        lines += [*(f"alterparam c{bit} = {code >> bit & 1}" for bit in range(4)),
+                  "set low = 0", "set high = 2.5", f"repeat {BISECTION_STEPS}",
+                  "  let middle = ($low + $high)/2", '  set probe = "$&middle"',
+                  "  alterparam qfc = $probe", "  reset", "  run",
+                  "  meas tran disc_max max v(disc) from=1u to=4u",
+                  f"  if disc_max gt {LOGIC_HALF}", '    set high = "$probe"', "  else", '    set low = "$probe"', "  end",
+                  "  destroy all", "end",
+                  "let found = ($low + $high)/2", f'echo "threshold {code} $&found"']
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def simulate(name, body):
+    deck = RUN / f"{name}.sp"
+    deck.write_text(f"* trim {name}\n.include {HEADER}\n.include {NETLIST}\n.include {STANDARD_CELLS}\n{CHANNEL}\n{body}\n")
+    log = RUN / f"{name}.log"
+    with log.open("w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, stdout=out, stderr=subprocess.STDOUT, timeout=1500)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
+        sys.exit(f"ngspice failed in {log}")
+    return text
+
+
+def main():
+    logic = RUN / "channel_logic.vvp"
+    logic.unlink(missing_ok=True)
+    logic.symlink_to(ROOT / "build/logic/channel_logic.vvp")
+    found = re.search(r"(?m)^searched_code\s+(\S+)", simulate("search", SEARCH))
+    if not found:
+        sys.exit("the search printed no code")
+    code = int(round(float(found[1])))
+    text = simulate("threshold", threshold_deck([code, 8]))
+    thresholds = {int(a): float(b) for a, b in re.findall(r"(?m)^threshold\s+(\d+)\s+(\S+)", text)}
+    if set(thresholds) != {code, 8}:
+        sys.exit("the bisection printed no threshold")
+    print(f"trim_code = {code}")
+    print(f"threshold_fc = {thresholds[code]:.4f}")
+    print(f"untrimmed_threshold_fc = {thresholds[8]:.4f}")
+    print(f"threshold_error_fc = {abs(thresholds[code] - 1):.4f}")
+    print(f"untrimmed_error_fc = {abs(thresholds[8] - 1):.4f}")
+
+
+main()
