@@ -48,10 +48,11 @@ ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C).
 | Bias core current after a 1 ms ramp, -40 and 85 C | at least 1 uA | 2.40 uA | 2.16 uA at ss_cold | met |
 | Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.6 mV | 66.2 mV at ff_hot | missed |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | met |
-| Threshold error after trim (nominal sample, from `signoff sim signoff/channel.toml trim --corner tt --samples 0`) | at most 0.12 fC | 0.136 fC, code 7 (0.009 fC at code 8) | 20 samples in the CI run | pending |
+| Threshold error after trim, 20 mismatch samples | at most 0.12 fC | 0.001 to 0.401 fC, 11 of 20 over | | pending |
+| Threshold error before trim, 20 samples (stretch, printed) | | 0.069 to 1.134 fC | | printed |
 | Model rows, flow rows | | not built | | pending |
 
-The pulse bench gives a peaking time of 2.23 us at tt. That CI run took 5 minutes of wall time on 8 cores (27 CPU-minutes).
+The pulse bench gives a peaking time of 2.23 us at tt. The trim rows come from the same CI run, whose 20 trim samples took most of its 10 minutes of wall time on 8 cores (71 CPU-minutes).
 
 Known limitations of this first cut:
 
