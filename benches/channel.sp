@@ -1,14 +1,6 @@
 * channel: whole channel with its logic, power-up, trim search, quiet window, 2 fC and 80 fC events
 
-* supplies through their pad resistance
-vsupply vdd_pad 0 {vdd}
-rpad vdd_pad vdd 2
-vlogic vddd_pad 0 {vddd}
-rpadd vddd_pad vddd 2
-
-* strip, 30 pF and 1 nA of leakage
-cstrip in 0 30p
-ileak in 0 1n
+.include board.inc
 
 * test pulses: 10 mV (2 fC) at 25 us, 400 mV (80 fC) at 40 us, into 200 fF
 vtest test_src 0 pwl 0 1.0 25u 1.0 25.01u 0.99 40u 0.99 40.01u 0.59
@@ -28,7 +20,12 @@ vread read_src 0 pwl 0 0 33u 0 33.001u {vddd} 33.3u {vddd} 33.301u 0 48u 0 48.00
 rread read_src read_done 50
 cread read_done 0 10f
 
-xchan in test aout trim3 trim2 trim1 trim0 trim_mode write read reset disc peak vdd vddd 0 channel
+* gain code 4, static
+vgain2 gain2 0 {vddd}
+vgain1 gain1 0 0
+vgain0 gain0 0 0
+
+xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
 caout aout 0 2p
 
@@ -64,8 +61,8 @@ meas tran code2 find v(trim2) at=20u
 meas tran code1 find v(trim1) at=20u
 meas tran code0 find v(trim0) at=20u
 meas tran limit find v(trim_limit) at=20u
-meas tran quiet_write max v(write) from=15u to=24.9u
-meas tran quiet_disc max v(disc) from=15u to=24.9u
+meas tran quiet_write max v(write) from=18u to=24.9u
+meas tran quiet_disc max v(disc) from=18u to=24.9u
 meas tran baseline avg v(xchan.vsh) from=20u to=24.9u
 meas tran small_peak max v(xchan.vsh) from=25u to=31u
 meas tran small_hit max v(hit) from=25u to=33u

@@ -1,27 +1,22 @@
 * linearity: held amplitude 5 us after the peak, 2 to 100 fC
 .param qfc=2
 
-* supplies through their pad resistance
-vsupply vdd_pad 0 {vdd}
-rpad vdd_pad vdd 2
-vlogic vddd_pad 0 {vddd}
-rpadd vddd_pad vddd 2
-
-* strip, 30 pF and 1 nA of leakage
-cstrip in 0 30p
-ileak in 0 1n
+.include board.inc
 
 * one event of qfc at 1.5 us, 5 mV per fC into 200 fF
 vtest test_src 0 pwl 0 1.0 1.5u 1.0 1.51u {1.0 - qfc*5m}
 rtest test_src test 50
 
-* peak detector phases as the sequencer gives them, code 8
+* peak detector phases as the sequencer gives them, trim code 8, gain code 4
 vhigh logic_high 0 {vddd}
 rt3 logic_high trim3 1k
 rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
 rmode 0 trim_mode 1k
+rg2 logic_high gain2 1k
+rg1 0 gain1 1k
+rg0 0 gain0 1k
 vwrite write_src 0 pwl 0 0 1.4u 0 1.401u {vddd} 5u {vddd} 5.001u 0
 rwrite write_src write 50
 vread read_src 0 pwl 0 0 5u 0 5.001u {vddd}
@@ -29,7 +24,7 @@ rread read_src read 50
 vreset reset_src 0 pwl 0 {vddd} 1.3u {vddd} 1.301u 0
 rreset reset_src reset 50
 
-xchan in test aout trim3 trim2 trim1 trim0 trim_mode write read reset disc peak vdd vddd 0 channel
+xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
 caout aout 0 2p
 cdisc disc 0 5f

@@ -10,7 +10,7 @@ Rrefdisc iref_disc unused_load 1k
 Rrefdac iref_dac unused_load 1k
 
 * strip: 30 pF and 1 nA of leakage out of in
-Cdet in 0 30p
+Cdet in vdd 30p
 Ileak in 0 1n
 
 * Shot noise of the leakage, 2 q 1 nA. Current sources are silent in ngspice, so a
@@ -24,8 +24,8 @@ Vtest testsource 0 dc 0 ac 1 pulse(0 -0.04 2u 10n 10n 30u 60u)
 Rtest testsource test 50
 
 * channel front end
-Xcsa in test out pz vref_in vdd 0 ib_csa ib_sf ib_reset csa
-Xsh pz vref_in vbl vsh vdd 0 ib_sh shaper
+Xcsa in test out pz vref_in vdd vdd 0 ib_csa ib_sf ib_reset csa
+Xsh pz vref_in vbl vsh vdd 0 0 vdd 0 ib_sh shaper
 
 * rppd noise check, a lone resistor and a copy carrying 1 uA for its value
 Xrcheck rcheck 0 0 rppd w=1u l=100u b=0
@@ -40,48 +40,29 @@ let tk = v(tempnode) + 273.15
 set rcheck_ohm = $&rcheck_ohm
 set tk = $&tk
 
-* gain from the transient: shaped peak per electron of the 8 fC test charge
+* gain from the transient: shaped peak per electron of the charge that entered through Ctest
 tran 5n 8u 0 10n
 meas tran base avg v(vsh) from=1.5u to=1.99u
 meas tran peak max v(vsh) from=2u to=8u
-let q_e = 200e-15 * 0.04 / 1.602177e-19
+meas tran qtest integ i(Vtest) from=1.9u to=6u
+let q_e = abs(qtest) / 1.602177e-19
 let gain_v_e = (peak - base) / q_e
-let gain_mv_fc = (peak - base) / 8 * 1000
+let gain_mv_fc = (peak - base) / (abs(qtest) * 1e15) * 1000
+let test_charge_fc = abs(qtest) * 1e15
 set gain_v_e = $&gain_v_e
 echo "gain_mv_fc = $&gain_mv_fc"
+echo "test_charge_fc = $&test_charge_fc"
+echo "gain_v_per_electron = $&gain_v_e"
 
 * noise at vsh
 noise v(vsh) Vtest dec 20 10 100meg 1
 setplot noise2
 let enc = onoise_total / $gain_v_e
-
-* Per-device sums over every noise source of the device. The kit's OSDI models also list
-* a device-level entry that does not hold that device's total, so it is not used.
-let m1sq = 0
-let mfsq = 0
-foreach source flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-  let m1sq = m1sq + "onoise_total_n.xcsa.xm1.nsg13_hv_pmos_$source"^2
-  let mfsq = mfsq + "onoise_total_n.xcsa.xmf.nsg13_hv_pmos_$source"^2
-end
-let rshsq = 0
-foreach piece xrf1.nr1_body xrf2.nr1_body xrf3.nr1_body xrf4.nr1_body xrf5.nr1_body xrf6.nr1_body xrf7.nr1_body xrf8.nr1_body xrf9.nr1_body xrf10.nr1_body
-  let rshsq = rshsq + "onoise_total_n.xsh.$piece thermal noise"^2
-end
-let m1 = sqrt(m1sq) / $gain_v_e
-let m1_flicker = "onoise_total_n.xcsa.xm1.nsg13_hv_pmos_flicker" / $gain_v_e
-let mf = sqrt(mfsq) / $gain_v_e
-let leak = onoise_total_rshot / $gain_v_e
-let rsh1 = sqrt(rshsq) / $gain_v_e
-let leak_mf = sqrt(leak^2 + mf^2)
-let rest = sqrt(enc^2 - m1^2 - mf^2 - leak^2 - rsh1^2)
 echo "enc_e = $&enc"
-echo "m1_e = $&m1"
-echo "m1_flicker_e = $&m1_flicker"
-echo "mf_e = $&mf"
-echo "leakage_e = $&leak"
-echo "leakage_mf_e = $&leak_mf"
-echo "rsh1_e = $&rsh1"
-echo "rest_e = $&rest"
+
+* Every source's integrated noise goes to a file for the post step, which sums them by device.
+set filetype=ascii
+write noise_sources.raw
 
 * rppd thermal noise against 4kT/R
 noise v(rcheck) Vtest lin 11 1k 2k 1

@@ -1,14 +1,6 @@
 * power: quiescent supply power of the whole channel
 
-* supplies through their pad resistance
-vsupply vdd_pad 0 {vdd}
-rpad vdd_pad vdd 2
-vlogic vddd_pad 0 {vddd}
-rpadd vddd_pad vddd 2
-
-* strip, 30 pF and 1 nA of leakage
-cstrip in 0 30p
-ileak in 0 1n
+.include board.inc
 
 * test input at rest
 vtest test_src 0 1.0
@@ -21,11 +13,14 @@ rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
 rmode 0 trim_mode 1k
+rg2 logic_high gain2 1k
+rg1 0 gain1 1k
+rg0 0 gain0 1k
 rwrite 0 write 1k
 rread 0 read 1k
 rreset logic_high reset 1k
 
-xchan in test aout trim3 trim2 trim1 trim0 trim_mode write read reset disc peak vdd vddd 0 channel
+xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
 
 * ADC input on aout, logic inputs on disc and peak
@@ -35,6 +30,7 @@ cpeak peak 0 5f
 
 .tran 100n 40u
 .meas tran ivdd avg i(vsupply) from=30u to=40u
+.meas tran ivddin avg i(vinput) from=30u to=40u
 .meas tran ivddd avg i(vlogic) from=30u to=40u
-.meas tran power_mw param='-(ivdd*vdd + ivddd*vddd)*1e3'
+.meas tran power_mw param='-((ivdd + ivddin)*vdd + ivddd*vddd)*1e3'
 .end

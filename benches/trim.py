@@ -62,14 +62,14 @@ alogic [read_done_d peak_d disc_d trim_start_d rst_n_d clk_d]
 .model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=1n t_fall=1n)
 abridge_out [pileup_d hit_d trim_limit_d trim_done_d reset_d read_d write_d trim_mode_d trim3_d trim2_d trim1_d trim0_d]
 + [pileup hit trim_limit trim_done reset_l read_l write_l mode_l trim3_l trim2_l trim1_l trim0_l] to_analog
-.tran 20n 15u
+.tran 20n 20u
 .control
 run
 meas tran done_at when v(trim_done)=0.55 rise=1
-meas tran bit3 find v(trim3) at=14.9u
-meas tran bit2 find v(trim2) at=14.9u
-meas tran bit1 find v(trim1) at=14.9u
-meas tran bit0 find v(trim0) at=14.9u
+meas tran bit3 find v(trim3) at=19.9u
+meas tran bit2 find v(trim2) at=19.9u
+meas tran bit1 find v(trim1) at=19.9u
+meas tran bit0 find v(trim0) at=19.9u
 let code = (bit3 gt 0.55)*8 + (bit2 gt 0.55)*4 + (bit1 gt 0.55)*2 + (bit0 gt 0.55)
 echo "searched_code $&code"
 .endc

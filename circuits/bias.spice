@@ -17,7 +17,6 @@ XMS2 kick nbias vss vss sg13_hv_nmos w=4u l=1u ng=1 as=2p ad=2p ps=9u pd=9u     
 XMS3 kick vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; weak pull-up, under 0.2 uA
 
 * bias outputs, 10 uA sinks
-XMOCSA ib_csa nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
 XMOSF ib_sf nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
 XMORST ib_reset nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
 XMOSH ib_sh nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
@@ -46,7 +45,7 @@ XMBP bgm bga bgtail vdd sg13_hv_pmos w=20u l=2u ng=2 as=7.5p ad=5p ps=31u pd=21u
 XMBN bgo bgb bgtail vdd sg13_hv_pmos w=20u l=2u ng=2 as=7.5p ad=5p ps=31u pd=21u
 XMBL1 bgm bgm vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMBL2 bgo bgm vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
-XCBG bgo vss cap_cmim w=20u l=20u                                           ; 0.6 pF dominant pole
+XCBG bgo vss cap_cmim w=63u l=63u                                           ; 6.5 pF dominant pole, crossover a decade below the gate line's pole
 XMBG pgap bgo vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u        ; turns the pMOS input range into the legs' gate level
 XMBD pgap pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
 
@@ -60,6 +59,7 @@ XMPR nref pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
 XMNR nref nref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMIDISC iref_disc nref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMIDAC iref_dac nref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XMOCSA ib_csa nref vss vss sg13_hv_nmos w=16u l=4u ng=4 as=8p ad=6p ps=26u pd=18u   ; 9.6 uA from the bandgap, so that M1's current follows neither vdd nor the MOS corner
 
 * vbl reference
 XMPV vblref pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
@@ -73,7 +73,7 @@ XMVL1 vbm vbm vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMVL2 vbo vbm vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMVS vbl vbo vss vss sg13_hv_nmos w=8u l=1u ng=2 as=3p ad=2p ps=14u pd=10u        ; sink stage, about 30 uA
 XMVU vbl pbias vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=10p ad=8p ps=45u pd=36u    ; 20 uA pull-up
-XCVM vbl vbo cap_cmim w=15u l=15u                                                 ; Miller, 0.34 pF
+XCVM vbl vbo cap_cmim w=25u l=25u                                                 ; Miller, 0.95 pF
 XCVL vbl vss cap_cmim w=30u l=30u                                                 ; 1.35 pF local decoupling
 
 * wire loads

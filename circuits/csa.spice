@@ -1,23 +1,40 @@
 * csa: dual-cascode charge amplifier with adaptive continuous reset
-.subckt csa in test out pz vref_in vdd vss ib_csa ib_sf ib_reset
+.subckt csa in test out pz vref_in vdd_in vdd vss ib_csa ib_sf ib_reset
 
 * input device and dual cascode
-XM1 drain1 in vdd vdd sg13_hv_pmos w=2400u l=0.5u ng=120 as=610p ad=600p ps=2501u pd=2460u   ; 2.4 mm, 600 uA, inversion coefficient about 2
-XMD x vcasd drain1 vdd sg13_hv_pmos w=800u l=0.5u ng=40 as=210p ad=200p ps=861u pd=820u   ; W1/3, bandwidth optimum of the dual cascode, full M1 current
+XM1 drain1 in vdd_in vdd_in sg13_hv_pmos w=2400u l=0.5u ng=60 as=620p ad=600p ps=2511u pd=2430u   ; 2.4 mm, 600 uA, inversion coefficient about 2; 40 um fingers, where bulk and gate noise are least
+XMD x vcasd drain1 vdd_in sg13_hv_pmos w=800u l=0.5u ng=40 as=210p ad=200p ps=861u pd=820u   ; W1/3, bandwidth optimum of the dual cascode, full M1 current
 XMC gain vcasc x vdd sg13_hv_pmos w=100u l=0.5u ng=10 as=30p ad=25p ps=126u pd=105u   ; 10 % branch into the gain node
 
 * sink at x, 90 % of the M1 current
-* Its gate sits on vdd and a resistor sets the current: any mirrored bias current would
-* be scaled up 54 times right at the drain of M1, where its noise adds to the input.
-XMSINK x vdd sinksource vss sg13_hv_nmos w=108u l=4u ng=12 as=31.5p ad=27p ps=133u pd=114u   ; 540 uA, cascode on RSINK, long L
-XRSINK1 sinksource sinkres1 vss rppd w=5u l=14.5u b=0   ; four in series, 3 kOhm, gm of the pair about 0.3 mS
+* The degeneration sets the noise: 4kT/3k is about 5 % of the noise power of M1. Its gate comes
+* from a replica through a filter whose corner lies below the shaper's band.
+XMSINK x vsink sinksource vss sg13_hv_nmos w=108u l=4u ng=12 as=31.5p ad=27p ps=133u pd=114u   ; 540 uA, long L
+XRSINK1 sinksource sinkres1 vss rppd w=5u l=14.5u b=0   ; four in series, 3 kOhm
 XRSINK2 sinkres1 sinkres2 vss rppd w=5u l=14.5u b=0
 XRSINK3 sinkres2 sinkres3 vss rppd w=5u l=14.5u b=0
 XRSINK4 sinkres3 vss vss rppd w=5u l=14.5u b=0
 
+* sink replica, one twenty-seventh
+XMSB sinkref ib_csa vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u   ; 20 uA, twice the ib_csa diode
+XMSR sinkref sinkref sinkrefsource vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u   ; MSINK over 27
+XRSR sinkrefsource vss vss rppd w=1u l=321u b=0   ; 81 kOhm, 27 times RSINK
+XRSF1 sinkref sinkfilter1 vss rppd w=0.5u l=384.6u b=0   ; 2 MOhm in ten pieces
+XRSF2 sinkfilter1 sinkfilter2 vss rppd w=0.5u l=384.6u b=0
+XRSF3 sinkfilter2 sinkfilter3 vss rppd w=0.5u l=384.6u b=0
+XRSF4 sinkfilter3 sinkfilter4 vss rppd w=0.5u l=384.6u b=0
+XRSF5 sinkfilter4 sinkfilter5 vss rppd w=0.5u l=384.6u b=0
+XRSF6 sinkfilter5 sinkfilter6 vss rppd w=0.5u l=384.6u b=0
+XRSF7 sinkfilter6 sinkfilter7 vss rppd w=0.5u l=384.6u b=0
+XRSF8 sinkfilter7 sinkfilter8 vss rppd w=0.5u l=384.6u b=0
+XRSF9 sinkfilter8 sinkfilter9 vss rppd w=0.5u l=384.6u b=0
+XRSF10 sinkfilter9 vsink vss rppd w=0.5u l=384.6u b=0
+XCSF vsink vss cap_cmim w=190u l=190u   ; 60 pF, corner 1.3 kHz
+
 * cascoded load at the gain node
 XMLC gain vcasn loadcascode vss sg13_hv_nmos w=12u l=1u ng=2 as=6p ad=3p ps=26u pd=13u   ; cascode
-XML loadcascode vload vss vss sg13_hv_nmos w=12u l=2u ng=2 as=6p ad=3p ps=26u pd=13u   ; 60 uA, six times the load reference
+XML loadcascode vload loadsource vss sg13_hv_nmos w=12u l=2u ng=2 as=6p ad=3p ps=26u pd=13u   ; 60 uA, six times the load replica
+XRL loadsource vss vss rppd w=1u l=24u b=0   ; 6.8 kOhm, 0.4 V, halves the load's noise current
 XCCOMP gain vss cap_cmim w=26u l=26u   ; dominant pole of the loop
 
 * source follower
@@ -55,12 +72,15 @@ XMLR2 vcasn vcasn loadref vss sg13_hv_nmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5
 XMLR loadref loadref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u   ; 10 uA load reference
 
 * pMOS cascode gates
-XMCASD casdref casdref vdd vdd sg13_hv_pmos w=4.3u l=4u ng=1 as=2.15p ad=2.15p ps=9.6u pd=9.6u   ; sets Vsd of M1 near 0.25 V
-XRCAS casdref cascref vss rppd w=1u l=231u b=0   ; steps vcasc below vcasd
-XMCASS cascref loadref vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; 5 uA
+XMCASD cascodediode cascodediode vdd_in vdd_in sg13_hv_pmos w=4.3u l=4u ng=1 as=2.15p ad=2.15p ps=9.6u pd=9.6u   ; sets Vsd of M1 near 0.25 V
+XRCAS cascodediode vcasc vss rppd w=1u l=231u b=0   ; steps vcasc below vcasd
+XMCASS vcasc loadref vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; 5 uA
 
-* bias filters
-XRFL1 loadref loadfilter1 vss rppd w=0.5u l=384.6u b=0   ; 2 MOhm in ten pieces
+* load replica and filter
+XMLB loadreplica ib_csa vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=4p ad=4p ps=17u pd=17u   ; 10 uA
+XMLD loadreplica loadreplica loadreplicasource vss sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u   ; ML over 6
+XRLD loadreplicasource vss vss rppd w=1u l=144u b=0   ; six times RL
+XRFL1 loadreplica loadfilter1 vss rppd w=0.5u l=384.6u b=0   ; 2 MOhm in ten pieces
 XRFL2 loadfilter1 loadfilter2 vss rppd w=0.5u l=384.6u b=0
 XRFL3 loadfilter2 loadfilter3 vss rppd w=0.5u l=384.6u b=0
 XRFL4 loadfilter3 loadfilter4 vss rppd w=0.5u l=384.6u b=0
@@ -70,19 +90,13 @@ XRFL7 loadfilter6 loadfilter7 vss rppd w=0.5u l=384.6u b=0
 XRFL8 loadfilter7 loadfilter8 vss rppd w=0.5u l=384.6u b=0
 XRFL9 loadfilter8 loadfilter9 vss rppd w=0.5u l=384.6u b=0
 XRFL10 loadfilter9 vload vss rppd w=0.5u l=384.6u b=0
-XCFL vload vss cap_cmim w=73u l=73u   ; 8 pF, corner near 10 kHz
-XRFC1 cascref cascfilter1 vss rppd w=0.5u l=384.6u b=0   ; 2 MOhm in ten pieces
-XRFC2 cascfilter1 cascfilter2 vss rppd w=0.5u l=384.6u b=0
-XRFC3 cascfilter2 cascfilter3 vss rppd w=0.5u l=384.6u b=0
-XRFC4 cascfilter3 cascfilter4 vss rppd w=0.5u l=384.6u b=0
-XRFC5 cascfilter4 cascfilter5 vss rppd w=0.5u l=384.6u b=0
-XRFC6 cascfilter5 cascfilter6 vss rppd w=0.5u l=384.6u b=0
-XRFC7 cascfilter6 cascfilter7 vss rppd w=0.5u l=384.6u b=0
-XRFC8 cascfilter7 cascfilter8 vss rppd w=0.5u l=384.6u b=0
-XRFC9 cascfilter8 cascfilter9 vss rppd w=0.5u l=384.6u b=0
-XRFC10 cascfilter9 vcasc vss rppd w=0.5u l=384.6u b=0
-XCFC vcasc vdd cap_cmim w=51.6u l=51.6u   ; 4 pF
-XRFD1 casdref casdfilter1 vss rppd w=0.5u l=384.6u b=0   ; 2 MOhm in ten pieces
+XCFL vload vss cap_cmim w=190u l=190u   ; 60 pF, corner 1.3 kHz
+
+* cascode gate filters
+* M1 has an output resistance of about 1 kOhm, so noise on MD's gate moves its current almost as
+* its own gate noise does. MD's gate is therefore filtered below the shaper's band. Mc's gate
+* sets no current and needs no filter resistor.
+XRFD1 cascodediode casdfilter1 vss rppd w=0.5u l=384.6u b=0   ; 2 MOhm in ten pieces
 XRFD2 casdfilter1 casdfilter2 vss rppd w=0.5u l=384.6u b=0
 XRFD3 casdfilter2 casdfilter3 vss rppd w=0.5u l=384.6u b=0
 XRFD4 casdfilter3 casdfilter4 vss rppd w=0.5u l=384.6u b=0
@@ -92,12 +106,13 @@ XRFD7 casdfilter6 casdfilter7 vss rppd w=0.5u l=384.6u b=0
 XRFD8 casdfilter7 casdfilter8 vss rppd w=0.5u l=384.6u b=0
 XRFD9 casdfilter8 casdfilter9 vss rppd w=0.5u l=384.6u b=0
 XRFD10 casdfilter9 vcasd vss rppd w=0.5u l=384.6u b=0
-XCFD vcasd vdd cap_cmim w=51.6u l=51.6u   ; 4 pF, with the MD gate
+XCFD vcasd vdd_in cap_cmim w=190u l=190u   ; 60 pF, corner 1.3 kHz
+XCFC vcasc vdd cap_cmim w=51.6u l=51.6u   ; 4 pF
 
-* replica of M1 and MD at 1/120
-XM1R drain1replica inreplica vdd vdd sg13_hv_pmos w=22u l=0.5u ng=1 as=11p ad=11p ps=45u pd=45u   ; one M1 finger, 5 uA, widened 10 % for the edge
-XMDR inreplica vcasd drain1replica vdd sg13_hv_pmos w=6.67u l=0.5u ng=1 as=3.335p ad=3.335p ps=14.34u pd=14.34u   ; MD over 120
-XMRS inreplica loadref vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; 5 uA
+* replica of M1 and MD at 1/60
+XM1R drain1replica inreplica vdd_in vdd_in sg13_hv_pmos w=44u l=0.5u ng=1 as=22p ad=22p ps=89u pd=89u   ; one M1 finger, 10 uA, widened 10 % for the edge
+XMDR inreplica vcasd drain1replica vdd_in sg13_hv_pmos w=13.33u l=0.5u ng=1 as=6.67p ad=6.67p ps=27.7u pd=27.7u   ; MD over 60
+XMRS inreplica loadref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u   ; 10 uA
 XRFR1 inreplica replicafilter1 vss rppd w=0.5u l=192.3u b=0   ; 1 MOhm in ten pieces
 XRFR2 replicafilter1 replicafilter2 vss rppd w=0.5u l=192.3u b=0
 XRFR3 replicafilter2 replicafilter3 vss rppd w=0.5u l=192.3u b=0
@@ -108,7 +123,7 @@ XRFR7 replicafilter6 replicafilter7 vss rppd w=0.5u l=192.3u b=0
 XRFR8 replicafilter7 replicafilter8 vss rppd w=0.5u l=192.3u b=0
 XRFR9 replicafilter8 replicafilter9 vss rppd w=0.5u l=192.3u b=0
 XRFR10 replicafilter9 vreffilter vss rppd w=0.5u l=192.3u b=0
-XCFR vreffilter vdd cap_cmim w=57.7u l=57.7u   ; 5 pF
+XCFR vreffilter vdd_in cap_cmim w=57.7u l=57.7u   ; 5 pF
 
 * vref_in buffer
 XMBT buffertail loadref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u   ; 10 uA tail
@@ -117,8 +132,8 @@ XMBN buffermirror vref_in buffertail vss sg13_hv_nmos w=40u l=2u ng=4 as=15p ad=
 XMBM1 buffermirror buffermirror vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u
 XMBM2 buffer1 buffermirror vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u
 XMBO vref_in buffer1 vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=15p ad=10p ps=63u pd=42u   ; output, 20 uA standing
-XMBOS vref_in loadref vss vss sg13_hv_nmos w=4u l=2u ng=2 as=2p ad=1p ps=10u pd=5u   ; 20 uA
-XCBC buffer1 buffercomp cap_cmim w=20u l=20u   ; Miller
+XMBOS vref_in loadref vss vss sg13_hv_nmos w=16u l=2u ng=8 as=8p ad=4p ps=40u pd=20u   ; 80 uA, keeps the output pole of the decoupled vref_in above the crossover
+XCBC buffer1 buffercomp cap_cmim w=57u l=57u   ; Miller, 5 pF
 XRBZ buffercomp vref_in vss rppd w=1u l=13u b=0   ; zero
 XCBL vref_in vss cap_cmim w=37u l=37u   ; decoupling
 

@@ -1,5 +1,5 @@
 * shaper: CR-RC2 shaper, transimpedance stage and two-pole gain stage
-.subckt shaper pz vref_in vbl vsh vdd vss ib_sh
+.subckt shaper pz vref_in vbl vsh gain2 gain1 gain0 vdd vss ib_sh
 
 * bias
 XMB1 ib_sh ib_sh vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=4p ad=2p ps=18u pd=9u ; takes the 10 uA port current

@@ -46,3 +46,54 @@ def linear_range(charges, amplitudes, low=2.0, high=80.0, tolerance_percent=1.0)
             break
         reached = amplitude
     return float(reached)
+
+
+def read_ascii_raw(text):
+    """{name: value} of a one-point ngspice ascii raw file (such as a plot of integrated noise)."""
+    head, separator, values = text.partition("Values:\n")
+    if not separator:
+        raise ValueError("no 'Values:' section in the raw file")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)
+    if not count or not points or int(points[1]) != 1:
+        raise ValueError("not a one-point raw file")
+    names = re.findall(r"(?m)^\t(\d+)\t(\S(?:.*\S)?)\t\w+\s*$", head)
+    numbers = values.split()
+    if len(names) != int(count[1]) or len(numbers) != int(count[1]) + 1 or numbers[0] != "0":
+        raise ValueError("the raw file is cut or garbled")
+    table = {}
+    for (index, name), number in zip(names, numbers[1:]):
+        value = float(number)
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not a number")
+        # ngspice names two flicker sources alike; both count, so the index keeps them apart
+        table[(int(index), name)] = value
+    return table
+
+
+def noise_by_device(table, prefix="onoise_total_"):
+    """Integrated noise of each device, the root sum of squares of its named sources, largest first.
+
+    A source is v(PREFIX<kind>.<instance path>.<model instance>_<source>); the model's own
+    device-level entry (no source suffix) does not hold the device's total and is left out.
+    A built-in element without a path has v(PREFIX<name>) for its total and v(PREFIX<name>_<source>)."""
+    sources = {}
+    for (_, name), value in table.items():
+        inner = re.fullmatch(rf"v\({prefix}(.+)\)", name)
+        if not inner:
+            continue
+        parts = inner[1].split(".")
+        if len(parts) == 1:
+            # a built-in element: NAME for its total, NAME_thermal and NAME_1overf for its sources
+            device = re.sub(r"_(thermal|1overf|shot|flicker)$", "", parts[0])
+        else:
+            device = ".".join(parts[1:-1])
+        sources.setdefault(device, []).append((parts[-1], value))
+    squares = {}
+    for device, entries in sources.items():
+        labels = [label for label, _ in entries]
+        squares[device] = sum(value ** 2 for label, value in entries
+                              if not any(other.startswith(label + "_") or other.startswith(label + " ") for other in labels))
+    if not squares:
+        raise ValueError(f"no noise source named {prefix}...")
+    return sorted(((device, float(np.sqrt(total))) for device, total in squares.items()), key=lambda pair: -pair[1])

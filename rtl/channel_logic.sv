@@ -1,15 +1,17 @@
 `timescale 1ns / 1ps
 
 // Trim search and event sequencer of one readout channel, clocked at 10 MHz.
-// On trim_start the search sets the trim bits from the top down: each trial holds
-// I1fC on for 1 us, then trim_mode (Ihalf) for 2 us, and keeps the bit if disc is
-// high at the end. The discriminator puts the trim-mode threshold half an LSB below
-// the code, so each decision falls midway between two codes and the search ends on
-// the code nearest the balance point.
-// The event sequencer holds the peak detector in reset until trim_done, then runs
-// write, read and reset per disc rise; hit is high while read holds an amplitude
-// and clears at read_done, pileup with it.
-module channel_logic (
+// A trim_start rise holds code 8 with I1fC on for SETTLE_CYCLES, then sets the trim bits from the
+// top down, keeping each if most of MAJORITY_SAMPLES samples of disc are high; a sample applies the
+// trial code with I1fC on for 1 us, then trim_mode (Ihalf) for 3 us, and takes disc at the end. The
+// trim-mode threshold lies half an LSB below the code, so the search ends on the code nearest the
+// balance point. The event sequencer keeps the peak detector in reset from trim_start to trim_done
+// and while armed, runs write and read per disc rise, then resets for 1 us after read_done or a 4 us
+// write time-out; hit is high while read holds an amplitude, pileup marks a disc rise during read.
+module channel_logic #(
+    parameter int MAJORITY_SAMPLES = 31,    // samples per trim bit, odd
+    parameter int SETTLE_CYCLES    = 2000   // at code 8 before the first sample
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       trim_start,
@@ -29,9 +31,14 @@ module channel_logic (
 
     // timing in clock cycles
     localparam int CURRENT_CYCLES = 10;   // 1 us with I1fC
-    localparam int HALF_CYCLES    = 20;   // 2 us with Ihalf
+    localparam int HALF_CYCLES    = 30;   // 3 us with Ihalf
     localparam int TIMEOUT_CYCLES = 40;   // 4 us write limit
-    localparam int RESET_CYCLES   = 10;   // 1 us reset pulse
+    localparam int RESET_CYCLES   = 10;   // 1 us reset phase
+
+    // counter widths
+    localparam int FIRST_CYCLES = SETTLE_CYCLES + CURRENT_CYCLES;
+    localparam int TIMER_WIDTH  = $clog2(FIRST_CYCLES > HALF_CYCLES ? FIRST_CYCLES : HALF_CYCLES);
+    localparam int COUNT_WIDTH  = $clog2(MAJORITY_SAMPLES + 1);
 
     // input synchronisers
     logic [1:0] disc_synchroniser, peak_synchroniser;
@@ -57,80 +64,85 @@ module channel_logic (
     assign disc_rise = disc_now & ~disc_last;
     assign peak_rise = peak_now & ~peak_last;
 
-    // trim search
-    logic       searching;
-    logic [1:0] bit_index;
-    logic       half_phase;
-    logic [4:0] search_timer;
-    logic [3:0] kept;
-    logic [3:0] candidate;
-    logic [3:0] trial_bit;
+    // trim search, trim_mode marks the Ihalf phase
+    logic                   trim_start_last, start;
+    logic                   searching;
+    logic [1:0]             bit_index;
+    logic [TIMER_WIDTH-1:0] search_timer;
+    logic [COUNT_WIDTH-1:0] samples_left, high_samples, high_total;
+    logic [3:0]             trial_bit, decided;
+    logic                   keep;
 
-    assign trial_bit = 4'b0001 << bit_index;
-    assign candidate = kept | trial_bit;
+    assign start      = trim_start & ~trim_start_last;
+    assign trial_bit  = 4'b0001 << bit_index;
+    assign high_total = high_samples + COUNT_WIDTH'(disc_now);
+    assign keep       = high_total > COUNT_WIDTH'(MAJORITY_SAMPLES / 2);
+    assign decided    = keep ? trim : trim & ~trial_bit;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            searching    <= 1'b0;
-            bit_index    <= 2'd3;
-            half_phase   <= 1'b0;
-            search_timer <= '0;
-            kept         <= 4'd8;
-            trim         <= 4'd8;
-            trim_mode    <= 1'b0;
-            trim_done    <= 1'b0;
-            trim_limit   <= 1'b0;
-        end else if (!searching) begin
-            if (trim_start) begin
+            trim_start_last <= 1'b0;
+            searching       <= 1'b0;
+            bit_index       <= 2'd3;
+            search_timer    <= '0;
+            samples_left    <= '0;
+            high_samples    <= '0;
+            trim            <= 4'd8;
+            trim_mode       <= 1'b0;
+            trim_done       <= 1'b0;
+            trim_limit      <= 1'b0;
+        end else begin
+            trim_start_last <= trim_start;
+            if (start) begin
+                // the settling time lengthens the first I1fC phase, whose trial code is 8
                 searching    <= 1'b1;
                 bit_index    <= 2'd3;
-                half_phase   <= 1'b0;
-                search_timer <= '0;
-                kept         <= 4'd0;
+                search_timer <= TIMER_WIDTH'(FIRST_CYCLES - 1);
+                samples_left <= COUNT_WIDTH'(MAJORITY_SAMPLES - 1);
+                high_samples <= '0;
                 trim         <= 4'd8;
                 trim_mode    <= 1'b0;
                 trim_done    <= 1'b0;
                 trim_limit   <= 1'b0;
-            end
-        end else if (!half_phase) begin
-            // I1fC phase
-            if (search_timer == 5'(CURRENT_CYCLES - 1)) begin
-                half_phase   <= 1'b1;
-                search_timer <= '0;
+            end else if (searching && search_timer != '0) begin
+                search_timer <= search_timer - 1'b1;
+            end else if (searching && !trim_mode) begin
+                // I1fC phase over
                 trim_mode    <= 1'b1;
-            end else begin
-                search_timer <= search_timer + 5'd1;
-            end
-        end else if (search_timer != 5'(HALF_CYCLES - 1)) begin
-            // Ihalf phase
-            search_timer <= search_timer + 5'd1;
-        end else begin
-            // decision
-            half_phase   <= 1'b0;
-            search_timer <= '0;
-            trim_mode    <= 1'b0;
-            if (bit_index == 2'd0) begin
-                searching  <= 1'b0;
-                kept       <= disc_now ? candidate : kept;
-                trim       <= disc_now ? candidate : kept;
-                trim_done  <= 1'b1;
-                trim_limit <= disc_now ? (candidate == 4'd15) : (kept == 4'd0);
-            end else begin
-                kept      <= disc_now ? candidate : kept;
-                bit_index <= bit_index - 2'd1;
-                trim      <= (disc_now ? candidate : kept) | (trial_bit >> 1);
+                search_timer <= TIMER_WIDTH'(HALF_CYCLES - 1);
+            end else if (searching) begin
+                // sample
+                trim_mode    <= 1'b0;
+                search_timer <= TIMER_WIDTH'(CURRENT_CYCLES - 1);
+                if (samples_left != '0) begin
+                    samples_left <= samples_left - 1'b1;
+                    high_samples <= high_total;
+                end else begin
+                    // decision
+                    samples_left <= COUNT_WIDTH'(MAJORITY_SAMPLES - 1);
+                    high_samples <= '0;
+                    if (bit_index == 2'd0) begin
+                        searching  <= 1'b0;
+                        trim       <= decided;
+                        trim_done  <= 1'b1;
+                        trim_limit <= decided == 4'd0 || decided == 4'd15;
+                    end else begin
+                        bit_index <= bit_index - 2'd1;
+                        trim      <= decided | (trial_bit >> 1);
+                    end
+                end
             end
         end
     end
 
     // event sequencer
-    // state bits {idle, reset, read, write}
-    typedef enum logic [3:0] {
-        IDLE      = 4'b1100,
-        ARMED     = 4'b0000,
-        WRITING   = 4'b0001,
-        READING   = 4'b0010,
-        RESETTING = 4'b0100
+    // state bits {idle, armed, reset, read, write}
+    typedef enum logic [4:0] {
+        IDLE      = 5'b10100,
+        ARMED     = 5'b01100,
+        WRITING   = 5'b00001,
+        READING   = 5'b00010,
+        RESETTING = 5'b00100
     } phase_type;
 
     phase_type  phase;
@@ -141,9 +153,8 @@ module channel_logic (
             phase       <= IDLE;
             event_timer <= '0;
             pileup      <= 1'b0;
-        end else if (searching || !trim_done || trim_start) begin
+        end else if (start || !trim_done) begin
             phase       <= IDLE;
-            event_timer <= '0;
             pileup      <= 1'b0;
         end else begin
             case (phase)
@@ -151,8 +162,10 @@ module channel_logic (
                     phase <= ARMED;
                 end
                 ARMED: begin
-                    event_timer <= '0;
-                    if (disc_rise) phase <= WRITING;
+                    if (disc_rise) begin
+                        phase       <= WRITING;
+                        event_timer <= '0;
+                    end
                 end
                 WRITING: begin
                     if (peak_rise) begin

@@ -1,12 +1,20 @@
 `timescale 1ns / 1ps
 
 // d_cosim wrapper
-module channel_logic_cosim (
+module channel_logic_cosim #(
+    // The transistor benches' devices are silent in transient, so one sample decides
+    // each trim bit, and they start from the operating point, so nothing needs to settle.
+    parameter int MAJORITY_SAMPLES = 1,
+    parameter int SETTLE_CYCLES    = 0
+) (
     input  logic [5:0]  digital_in,
     output logic [11:0] digital_out
 );
 
-    channel_logic logic_core (
+    channel_logic #(
+        .MAJORITY_SAMPLES (MAJORITY_SAMPLES),
+        .SETTLE_CYCLES    (SETTLE_CYCLES)
+    ) logic_core (
         .clk        (digital_in[0]),
         .rst_n      (digital_in[1]),
         .trim_start (digital_in[2]),

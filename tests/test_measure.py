@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-from measure import inl_percent, linear_range, read_points
+from measure import inl_percent, linear_range, noise_by_device, read_ascii_raw, read_points
 
 CHARGES = np.array([2, 5, 10, 20, 40, 60, 80, 90, 100], float)
 
@@ -40,3 +40,50 @@ def test_read_points_and_garbled_lines():
 def test_truncated_record_fails():
     with pytest.raises(ValueError):
         inl_percent(CHARGES[:2], 0.02 * CHARGES[:2])
+
+
+RAW = """Title: noise
+Plotname: Integrated Noise
+Flags: real
+No. Variables: {count}
+No. Points: 1
+Variables:
+{names}Values:
+ 0\t{values}
+"""
+
+
+def raw_text(pairs):
+    names = "".join(f"\t{index}\t{name}\tvoltage\n" for index, (name, _) in enumerate(pairs))
+    values = "\n\t".join(str(value) for _, value in pairs)
+    return RAW.format(count=len(pairs), names=names, values=values)
+
+
+def test_noise_by_device_sums_sources_and_orders_largest_first():
+    pairs = [("v(onoise_total)", 5.0),
+             ("v(onoise_total_n.xa.xm1.nsg13_hv_pmos)", 99.0),          # device entry, not its total
+             ("v(onoise_total_n.xa.xm1.nsg13_hv_pmos_flicker)", 0.0),
+             ("v(onoise_total_n.xa.xm1.nsg13_hv_pmos_flicker)", 3.0),   # second source of the same name
+             ("v(onoise_total_n.xa.xm1.nsg13_hv_pmos_idid)", 1.0),
+             ("v(onoise_total_n.xa.xr1.nr1)", 99.0),
+             ("v(onoise_total_n.xa.xr1.nr1_body thermal noise)", 4.0),
+             ("v(onoise_total_rshot)", 99.0),
+             ("v(onoise_total_rshot_thermal)", 2.0)]
+    devices = noise_by_device(read_ascii_raw(raw_text(pairs)))
+    assert [device for device, _ in devices] == ["xa.xr1", "xa.xm1", "rshot"]
+    assert dict(devices)["xa.xm1"] == pytest.approx(10 ** 0.5)
+    assert dict(devices)["xa.xr1"] == pytest.approx(4.0)
+    reversed_devices = noise_by_device(read_ascii_raw(raw_text(pairs[::-1])))
+    assert reversed_devices == devices
+
+
+def test_cut_or_garbled_raw_fails():
+    text = raw_text([("v(onoise_total)", 5.0), ("v(onoise_total_rshot_thermal)", 2.0)])
+    with pytest.raises(ValueError):
+        read_ascii_raw(text.rsplit("\n", 2)[0])
+    with pytest.raises(ValueError):
+        read_ascii_raw(text.replace("Values:", "Numbers:"))
+    with pytest.raises(ValueError):
+        read_ascii_raw(text.replace("2.0", "nan"))
+    with pytest.raises(ValueError):
+        noise_by_device(read_ascii_raw(raw_text([("v(other)", 1.0)])))

@@ -1,0 +1,76 @@
+* kick: input charge from a discriminator toggle and from each peak detector phase, with no charge
+
+.include board.inc
+
+* test input at rest
+vtest test_src 0 1.0
+rtest test_src test 50
+
+* Trim code 4 puts the event threshold 10 mV above the baseline and the trim-mode threshold
+* 11 mV below it, so trim_mode toggles disc.
+vhigh logic_high 0 {vddd}
+rt3 0 trim3 1k
+rt2 logic_high trim2 1k
+rt1 0 trim1 1k
+rt0 0 trim0 1k
+rg2 logic_high gain2 1k
+rg1 0 gain1 1k
+rg0 0 gain0 1k
+
+* disc up at 10 us and down at 20 us; write 30 to 35 us, read 35 to 40 us, reset again at 40 us
+vmode mode_src 0 pwl 0 0 10u 0 10.001u {vddd} 20u {vddd} 20.001u 0
+rmode mode_src trim_mode 50
+vwrite write_src 0 pwl 0 0 30u 0 30.001u {vddd} 35u {vddd} 35.001u 0
+rwrite write_src write 50
+vread read_src 0 pwl 0 0 35u 0 35.001u {vddd} 40u {vddd} 40.001u 0
+rread read_src read 50
+vreset reset_src 0 pwl 0 {vddd} 30u {vddd} 30.001u 0 40u 0 40.001u {vddd}
+rreset reset_src reset 50
+
+xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
+.include ../circuits/channel.spice
+caout aout 0 2p
+cdisc disc 0 5f
+cpeak peak 0 5f
+
+.tran 20n 50u
+.control
+run
+meas tran disc_high max v(disc) from=12u to=19u
+meas tran disc_low max v(disc) from=22u to=29u
+meas tran baseline avg v(xchan.vsh) from=6u to=10u
+* Largest move of vsh from 0.5 us after each toggle to the next, as charge at 20 mV/fC. Charge
+* on the input comes out shaped, peaking 2 us later; the switches' direct glitch on vsh is over
+* within 0.3 us and is printed apart as glitch_mv.
+meas tran high1 max v(xchan.vsh) from=10.5u to=20u
+meas tran low1 min v(xchan.vsh) from=10.5u to=20u
+meas tran high2 max v(xchan.vsh) from=20.5u to=30u
+meas tran low2 min v(xchan.vsh) from=20.5u to=30u
+meas tran high3 max v(xchan.vsh) from=30.5u to=35u
+meas tran low3 min v(xchan.vsh) from=30.5u to=35u
+meas tran high4 max v(xchan.vsh) from=35.5u to=40u
+meas tran low4 min v(xchan.vsh) from=35.5u to=40u
+meas tran high5 max v(xchan.vsh) from=40.5u to=50u
+meas tran low5 min v(xchan.vsh) from=40.5u to=50u
+meas tran glitch_high max v(xchan.vsh) from=10u to=50u
+meas tran glitch_low min v(xchan.vsh) from=10u to=50u
+let glitch_mv = max(glitch_high - baseline, baseline - glitch_low)*1e3
+let worst = 0
+foreach level $&high1 $&high2 $&high3 $&high4 $&high5 $&low1 $&low2 $&low3 $&low4 $&low5
+  let move = abs($level - baseline)
+  if move > worst
+    let worst = move
+  end
+end
+let kick_fc = worst*1e3/20
+print disc_high disc_low baseline worst
+echo "glitch_mv = $&glitch_mv"
+* Without a disc toggle the bench has measured nothing, so it prints no figure.
+let toggled = (disc_high gt 0.6) * (disc_low lt 0.6)
+if toggled
+  echo "kick_fc = $&kick_fc"
+else
+  echo "disc did not toggle"
+end
+.endc
+.end

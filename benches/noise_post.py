@@ -1,0 +1,32 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from measure import noise_by_device, read_ascii_raw
+
+RUN = Path(os.environ["SIGNOFF_DIR"])
+log = (RUN / "run.log").read_text(errors="replace")
+gain = re.search(r"(?m)^gain_v_per_electron = (\S+)\s*$", log)
+enc = re.search(r"(?m)^enc_e = (\S+)\s*$", log)
+if not gain or not enc:
+    sys.exit("the noise deck printed no gain or ENC")
+gain_v_e, enc_e = float(gain[1]), float(enc[1])
+
+table = read_ascii_raw((RUN / "noise_sources.raw").read_text())
+total = [value for (_, name), value in table.items() if name == "v(onoise_total)"]
+if len(total) != 1:
+    sys.exit("no onoise_total in the raw file")
+devices = noise_by_device(table)
+
+# The device sums must add up to the total, or a source was missed.
+print(f"noise_sum_ratio = {sum(value ** 2 for _, value in devices) / total[0] ** 2:.4f}")
+for device, value in devices[:10]:
+    print(f"enc_{device.replace('.', '_')}_e = {value / gain_v_e:.1f}")
+parts = dict(devices)
+leakage_mf = ((parts.get("gshot", 0.0) ** 2 + parts.get("rshot", 0.0) ** 2 + parts.get("xcsa.xmf", 0.0) ** 2) ** 0.5) / gain_v_e
+rsh1 = sum(value ** 2 for device, value in devices if re.fullmatch(r"xsh\.xrf\d+", device)) ** 0.5 / gain_v_e
+print(f"leakage_mf_e = {leakage_mf:.1f}")
+print(f"rsh1_e = {rsh1:.1f}")
+print(f"series_e = {max(enc_e ** 2 - leakage_mf ** 2 - rsh1 ** 2, 0.0) ** 0.5:.1f}")
