@@ -4,23 +4,23 @@ BUILD := build/logic
 RTL   := rtl/channel_logic.sv
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all setup cosim logic-bench channel test signoff
+.PHONY: all setup cosim logic-bench channel test signoff leakage-sweep undershoot-mismatch
 
-all: cosim
+all: cosim layout
 
 # Python packages for the benches' measurements and the tests
 setup:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # whole channel at typical, with its figures
-channel: setup cosim
+channel: setup cosim layout
 	signoff sim signoff/channel.toml channel --corner tt
 
 test: setup
 	python3 -m pytest -q tests
 
 # every configuration, every corner
-signoff: cosim
+signoff: cosim layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 
 # d_cosim image for ngspice
@@ -37,3 +37,19 @@ logic-bench:
 	vvp -n $(BUILD)/channel_logic_tb.vvp > $(BUILD)/logic_bench.log; status=$$?; \
 	cat $(BUILD)/logic_bench.log; \
 	test $$status -eq 0 && grep -q '^failures = [0-9]' $(BUILD)/logic_bench.log
+
+# charge amplifier layout, build/layout/csa.gds, and its picture for the README
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/csa.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+
+# recorded runs outside CI, results in doc/recorded_runs.rst
+leakage-sweep: setup
+	signoff sim signoff/channel.toml leakage --corner tt --out build/leakage_tt
+	signoff sim signoff/channel.toml leakage --corner ss_cold --out build/leakage_ss_cold
+	signoff sim signoff/channel.toml leakage --corner ff_hot --out build/leakage_ff_hot
+
+undershoot-mismatch: setup cosim
+	signoff sim signoff/channel.toml pulse --corner ss_cold --samples 20 --out build/undershoot_mismatch

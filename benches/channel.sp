@@ -21,9 +21,7 @@ rread read_src read_done 50
 cread read_done 0 10f
 
 * gain code 4, static
-vgain2 gain2 0 {vddd}
-vgain1 gain1 0 0
-vgain0 gain0 0 0
+.include gain_code.inc
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice

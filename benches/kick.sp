@@ -13,9 +13,6 @@ rt3 0 trim3 1k
 rt2 logic_high trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
-rg2 logic_high gain2 1k
-rg1 0 gain1 1k
-rg0 0 gain0 1k
 
 * disc up at 10 us and down at 20 us; write 30 to 35 us, read 35 to 40 us, reset again at 40 us
 vmode mode_src 0 pwl 0 0 10u 0 10.001u {vddd} 20u {vddd} 20.001u 0
@@ -26,6 +23,9 @@ vread read_src 0 pwl 0 0 35u 0 35.001u {vddd} 40u {vddd} 40.001u 0
 rread read_src read 50
 vreset reset_src 0 pwl 0 {vddd} 30u {vddd} 30.001u 0 40u 0 40.001u {vddd}
 rreset reset_src reset 50
+
+* gain code 4
+.include gain_code.inc
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice

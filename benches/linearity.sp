@@ -7,22 +7,22 @@
 vtest test_src 0 pwl 0 1.0 1.5u 1.0 1.51u {1.0 - qfc*5m}
 rtest test_src test 50
 
-* peak detector phases as the sequencer gives them, trim code 8, gain code 4
+* peak detector phases as the sequencer gives them, trim code 8
 vhigh logic_high 0 {vddd}
 rt3 logic_high trim3 1k
 rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
 rmode 0 trim_mode 1k
-rg2 logic_high gain2 1k
-rg1 0 gain1 1k
-rg0 0 gain0 1k
 vwrite write_src 0 pwl 0 0 1.4u 0 1.401u {vddd} 5u {vddd} 5.001u 0
 rwrite write_src write 50
 vread read_src 0 pwl 0 0 5u 0 5.001u {vddd}
 rread read_src read 50
 vreset reset_src 0 pwl 0 {vddd} 1.3u {vddd} 1.301u 0
 rreset reset_src reset 50
+
+* gain code 4; the fit's slope does not enter the nonlinearity
+.include gain_code.inc
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
@@ -43,9 +43,11 @@ foreach charge 2 5 10 20 40 60 80 90 100
   meas tran after when v(xchan.vsh)=$&level fall=1 from=1.5u to=6u
   let read_time = (before + after)/2 + 5u
   meas tran held find v(aout) at=$&read_time
+  meas tran injected integ i(vtest) from=1.45u to=2.5u
+  let true_charge = injected*1e15
   let shaped = top - base
   let held_amplitude = held - base
-  echo "point $charge $&shaped $&held_amplitude"
+  echo "point $charge $&true_charge $&shaped $&held_amplitude"
   destroy all
 end
 .endc

@@ -20,13 +20,30 @@ if len(total) != 1:
     sys.exit("no onoise_total in the raw file")
 devices = noise_by_device(table)
 
+# An extracted block names its devices by number and draws a multi-finger device as several, so
+# its MOS are summed by the net on their gate (xcsa.gate_in for the input device's fingers).
+netlist = (RUN / "cells.spice").read_text(errors="replace").lower()
+gates = {}
+for block in re.finditer(r"(?ms)^\.subckt (\S+).*?^\.ends", netlist):
+    for device, gate in re.findall(r"(?m)^(x\d+) \S+ (\S+) \S+ \S+ sg13_hv_[np]mos\b", block[0]):
+        gates[f"x{block[1]}.{device}"] = gate
+grouped = {}
+for device, value in devices:
+    name = device
+    for instance, block in (("xcsa", "csa"),):
+        if device.startswith(instance + ".") and f"x{block}.{device[len(instance) + 1:]}" in gates:
+            name = f"{instance}.gate_{gates[f'x{block}.{device[len(instance) + 1:]}']}"
+    grouped[name] = grouped.get(name, 0.0) + value ** 2
+devices = sorted(((name, total ** 0.5) for name, total in grouped.items()), key=lambda pair: -pair[1])
+
 # The device sums must add up to the total, or a source was missed.
 print(f"noise_sum_ratio = {sum(value ** 2 for _, value in devices) / total[0] ** 2:.4f}")
 for device, value in devices[:10]:
     print(f"enc_{device.replace('.', '_')}_e = {value / gain_v_e:.1f}")
+# The extracted charge amplifier's devices are renumbered, so only the bench's own leakage source
+# and the shaper's schematic resistors are picked out by name.
 parts = dict(devices)
-leakage_mf = ((parts.get("gshot", 0.0) ** 2 + parts.get("rshot", 0.0) ** 2 + parts.get("xcsa.xmf", 0.0) ** 2) ** 0.5) / gain_v_e
+leakage = (parts.get("gshot", 0.0) ** 2 + parts.get("rshot", 0.0) ** 2) ** 0.5 / gain_v_e
 rsh1 = sum(value ** 2 for device, value in devices if re.fullmatch(r"xsh\.xrf\d+", device)) ** 0.5 / gain_v_e
-print(f"leakage_mf_e = {leakage_mf:.1f}")
+print(f"leakage_e = {leakage:.1f}")
 print(f"rsh1_e = {rsh1:.1f}")
-print(f"series_e = {max(enc_e ** 2 - leakage_mf ** 2 - rsh1 ** 2, 0.0) ** 0.5:.1f}")

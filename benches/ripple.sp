@@ -16,19 +16,19 @@ ileak in 0 1n
 vtest test_src 0 1.0
 rtest test_src test 50
 
-* trim code 8, gain code 4, event mode, peak detector in reset
+* trim code 8, event mode, peak detector in reset
 vhigh logic_high 0 {vddd}
 rt3 logic_high trim3 1k
 rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
 rmode 0 trim_mode 1k
-rg2 logic_high gain2 1k
-rg1 0 gain1 1k
-rg0 0 gain0 1k
 rwrite 0 write 1k
 rread 0 read 1k
 rreset logic_high reset 1k
+
+* gain code 4
+.include gain_code.inc
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice

@@ -8,9 +8,9 @@ rpad vramp vdd 2
 xbias ib_csa ib_sf ib_reset ib_sh ib_disc ib_pd iref_disc iref_dac vbl vdd 0 bias
 
 * each output into a pMOS diode, as in the blocks, through an ammeter
-vmcsa vdd lcsa 0
-xlcsa ib_csa ib_csa lcsa lcsa sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
-xlsf ib_sf ib_sf vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
+xlcsa ib_csa ib_csa vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
+vmsf vdd lsf 0
+xlsf ib_sf ib_sf lsf lsf sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
 xlrst ib_reset ib_reset vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
 xlsh ib_sh ib_sh vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
 xldisc ib_disc ib_disc vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=6p ad=4p ps=26u pd=17u
@@ -25,7 +25,7 @@ xrload vdd vbl 0 rppd w=1u l=1000u b=0
 .tran 5u {1.6*tramp}
 .control
 run
-meas tran imaster_amp avg i(vmcsa) from=1.5m to=1.6m
+meas tran imaster_amp avg i(vmsf) from=1.5m to=1.6m
 meas tran iref_amp avg i(vmref) from=1.5m to=1.6m
 meas tran vbl_v avg v(vbl) from=1.5m to=1.6m
 let imaster_ua = imaster_amp*1e6

@@ -1,8 +1,10 @@
-"""Trim bench: the logic's search on the transistors, then the threshold by bisection on test charge.
+"""Trim bench: gain calibration, the logic's search on the transistors, then the threshold by bisection on test charge.
 
-The search runs in d_cosim from the operating point. The thresholds are then found with the code
-held by static sources, for the trimmed code and for code 8, in a deck whose devices come in the
-same order, so that both decks draw the same mismatch sample."""
+A 20 fC event at gain code 4 gives the gain per injected charge, and the gain code nearest 20 mV/fC
+is used from then on. The search runs in d_cosim from the operating point. The thresholds are then
+found with the code held by static sources, for the trimmed code and for code 8, and each is given
+as the charge that entered through Ctest at the step found. Every deck has its devices in the same
+order, so that all draw the same mismatch sample."""
 
 import os
 import re
@@ -19,15 +21,18 @@ FEMTOCOULOMB_STEP = 5e-3            # volts on 200 fF for 1 fC
 BISECTION_STEPS = 8                 # 2.5 fC / 256, about 0.01 fC
 LOGIC_HALF = 0.55
 
+GAIN_STEP = 0.03                    # gain change per gain code step, a higher code lowers the gain
+
 CHANNEL = f"""
-vsupply vdd_pad 0 {{vdd}}
-rpad vdd_pad vdd 2
-vlogic vddd_pad 0 {{vddd}}
-rpadd vddd_pad vddd 2
-cstrip in 0 30p
-ileak in 0 1n
+.include {ROOT / 'benches/board.inc'}
 rtest test_src test 50
-xchan in test aout trim3 trim2 trim1 trim0 trim_mode write read reset disc peak vdd vddd 0 channel
+vgain2 gain2_src 0 {{gain_bit2*vddd}}
+rg2 gain2_src gain2 1k
+vgain1 gain1_src 0 {{gain_bit1*vddd}}
+rg1 gain1_src gain1 1k
+vgain0 gain0_src 0 {{gain_bit0*vddd}}
+rg0 gain0_src gain0 1k
+xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include {ROOT / 'circuits/channel.spice'}
 caout aout 0 2p
 xbuf3 trim3 trim3_l vddd 0 sg13g2_buf_1
@@ -39,6 +44,20 @@ xbufw write write_l vddd 0 sg13g2_buf_1
 xbufr read read_l vddd 0 sg13g2_buf_1
 xbufs reset reset_l vddd 0 sg13g2_buf_1
 """
+
+STATIC_LOGIC = [*(f"vbit{bit} trim{bit}_l 0 {{c{bit}*vddd}}" for bit in range(4)),
+                "vmode mode_l 0 0", "vwrite write_l 0 0", "vread read_l 0 0", "vreset reset_l 0 {vddd}"]
+
+CALIBRATION = "\n".join([
+    ".param c3=1 c2=0 c1=0 c0=0",
+    f"vtest test_src 0 pwl 0 1.0 1u 1.0 1.01u {{1.0 - 20*{FEMTOCOULOMB_STEP}}}",
+    *STATIC_LOGIC,
+    ".tran 20n 6u", ".control", "run",
+    "meas tran base avg v(xchan.vsh) from=0.5u to=1u",
+    "meas tran top max v(xchan.vsh) from=1u to=6u",
+    "meas tran injected integ i(vtest) from=0.95u to=2u",
+    "let gain = (top - base)/(injected*1e15)*1e3",
+    'echo "calibration_gain $&gain"', ".endc", ".end"])
 
 SEARCH = """
 vtest test_src 0 1.0
@@ -81,9 +100,7 @@ def threshold_deck(codes):
     """Static code, event mode, peak detector in reset; bisection on the test charge for each code."""
     lines = [".param qfc=0 c3=1 c2=0 c1=0 c0=0",
              f"vtest test_src 0 pwl 0 1.0 1u 1.0 1.01u {{1.0 - qfc*{FEMTOCOULOMB_STEP}}}",
-             *(f"vbit{bit} trim{bit}_l 0 {{c{bit}*vddd}}" for bit in range(4)),
-             "vmode mode_l 0 0", "vwrite write_l 0 0", "vread read_l 0 0", "vreset reset_l 0 {vddd}",
-             ".tran 20n 4u", ".control"]
+             *STATIC_LOGIC, ".tran 20n 4u", ".control"]
     for code in codes:
         lines += [*(f"alterparam c{bit} = {code >> bit & 1}" for bit in range(4)),
                   "set low = 0", "set high = 2.5", f"repeat {BISECTION_STEPS}",
@@ -92,13 +109,19 @@ def threshold_deck(codes):
                   "  meas tran disc_max max v(disc) from=1u to=4u",
                   f"  if disc_max gt {LOGIC_HALF}", '    set high = "$probe"', "  else", '    set low = "$probe"', "  end",
                   "  destroy all", "end",
-                  "let found = ($low + $high)/2", f'echo "threshold {code} $&found"']
+                  "let found = ($low + $high)/2", '  set probe = "$&found"',
+                  "alterparam qfc = $probe", "reset", "run",
+                  "meas tran injected integ i(vtest) from=0.95u to=2u",
+                  "let found_charge = injected*1e15",
+                  f'echo "threshold {code} $&found_charge"', "destroy all"]
     return "\n".join(lines + [".endc", ".end"])
 
 
-def simulate(name, body):
+def simulate(name, body, gain_code):
     deck = RUN / f"{name}.sp"
-    deck.write_text(f"* trim {name}\n.include {HEADER}\n.include {NETLIST}\n.include {STANDARD_CELLS}\n{CHANNEL}\n{body}\n")
+    bits = " ".join(f"gain_bit{bit}={gain_code >> bit & 1}" for bit in range(3))
+    deck.write_text(f"* trim {name}\n.include {HEADER}\n.include {NETLIST}\n.include {STANDARD_CELLS}\n"
+                    f".param {bits}\n{CHANNEL}\n{body}\n")
     log = RUN / f"{name}.log"
     with log.open("w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, stdout=out, stderr=subprocess.STDOUT, timeout=1500)
@@ -112,14 +135,21 @@ def main():
     logic = RUN / "channel_logic.vvp"
     logic.unlink(missing_ok=True)
     logic.symlink_to(ROOT / "build/logic/channel_logic.vvp")
-    found = re.search(r"(?m)^searched_code\s+(\S+)", simulate("search", SEARCH))
+    calibration = re.search(r"(?m)^calibration_gain\s+(\S+)", simulate("calibration", CALIBRATION, 4))
+    if not calibration:
+        sys.exit("the calibration printed no gain")
+    gain_code4 = float(calibration[1])
+    gain_code = min(7, max(0, 4 + round((gain_code4 / 20 - 1) / GAIN_STEP)))
+    found = re.search(r"(?m)^searched_code\s+(\S+)", simulate("search", SEARCH, gain_code))
     if not found:
         sys.exit("the search printed no code")
     code = int(round(float(found[1])))
-    text = simulate("threshold", threshold_deck([code, 8]))
+    text = simulate("threshold", threshold_deck([code, 8]), gain_code)
     thresholds = {int(a): float(b) for a, b in re.findall(r"(?m)^threshold\s+(\d+)\s+(\S+)", text)}
     if set(thresholds) != {code, 8}:
         sys.exit("the bisection printed no threshold")
+    print(f"gain_code4_mv_fc = {gain_code4:.3f}")
+    print(f"gain_code = {gain_code}")
     print(f"trim_code = {code}")
     print(f"threshold_fc = {thresholds[code]:.4f}")
     print(f"untrimmed_threshold_fc = {thresholds[8]:.4f}")

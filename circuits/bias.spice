@@ -17,11 +17,24 @@ XMS2 kick nbias vss vss sg13_hv_nmos w=4u l=1u ng=1 as=2p ad=2p ps=9u pd=9u     
 XMS3 kick vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; weak pull-up, under 0.2 uA
 
 * bias outputs, 10 uA sinks
-XMOSF ib_sf nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
-XMORST ib_reset nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
-XMOSH ib_sh nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
-XMODISC ib_disc nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
-XMOPD ib_pd nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+* The output gates are filtered below the shaper's band, so that the core's noise reaches no
+* signal-path current.
+XRNF1 nbias nbiasfilter1 vss rppd w=0.5u l=384.6u b=0   ; 2 MOhm in ten pieces
+XRNF2 nbiasfilter1 nbiasfilter2 vss rppd w=0.5u l=384.6u b=0
+XRNF3 nbiasfilter2 nbiasfilter3 vss rppd w=0.5u l=384.6u b=0
+XRNF4 nbiasfilter3 nbiasfilter4 vss rppd w=0.5u l=384.6u b=0
+XRNF5 nbiasfilter4 nbiasfilter5 vss rppd w=0.5u l=384.6u b=0
+XRNF6 nbiasfilter5 nbiasfilter6 vss rppd w=0.5u l=384.6u b=0
+XRNF7 nbiasfilter6 nbiasfilter7 vss rppd w=0.5u l=384.6u b=0
+XRNF8 nbiasfilter7 nbiasfilter8 vss rppd w=0.5u l=384.6u b=0
+XRNF9 nbiasfilter8 nbiasfilter9 vss rppd w=0.5u l=384.6u b=0
+XRNF10 nbiasfilter9 nbiasquiet vss rppd w=0.5u l=384.6u b=0
+XCNF nbiasquiet vss cap_cmim w=190u l=190u   ; 60 pF, corner 1.3 kHz
+XMOSF ib_sf nbiasquiet vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMORST ib_reset nbiasquiet vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMOSH ib_sh nbiasquiet vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMODISC ib_disc nbiasquiet vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
+XMOPD ib_pd nbiasquiet vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
 
 * bandgap current, Banba type
 XMPA bga pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u  ; long for matching between the legs
@@ -78,5 +91,5 @@ XCVL vbl vss cap_cmim w=30u l=30u                                               
 
 * wire loads
 XCW1 vbl vss cparasitic c=30f      ; 300 um to the shaper, discriminator and peak detector
-XCW2 nbias vss cparasitic c=20f    ; 200 um of gate line to the output mirrors
+XCW2 nbiasquiet vss cparasitic c=20f    ; 200 um of gate line to the output mirrors
 .ends bias

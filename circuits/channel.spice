@@ -9,6 +9,11 @@ xdac trim3_hv trim2_hv trim1_hv trim0_hv vthr iref_dac vdd vss trim_dac
 xpd vsh hold aout write_hv read_hv reset_hv peak_hv vbl vdd vss ib_pd peak_detector
 xbias ib_csa ib_sf ib_reset ib_sh ib_disc ib_pd iref_disc iref_dac vbl vdd vss bias
 
+* wires between blocks, the kit's estimated load at 0.1 fF per um
+xcwin in vss cparasitic c=30f          ; 300 um from the input pad
+xcwpz pz vss cparasitic c=20f          ; 200 um, charge amplifier to shaper
+xcwref vref_in vss cparasitic c=30f    ; 300 um, charge amplifier to shaper
+
 * logic to analog
 xup3 trim3 trim3_hv vdd vddd vss level_up
 xup2 trim2 trim2_hv vdd vddd vss level_up

@@ -147,11 +147,4 @@ XMRN2 vgf resettiny1 vss vss sg13_hv_nmos w=1u l=27u ng=1 as=0.5p ad=0.5p ps=3u 
 XMFR vgf vgf resetshift resetshift sg13_hv_pmos w=5u l=20u ng=1 as=2.5p ad=2.5p ps=11u pd=11u   ; replica of MF
 XCVGF vgf vref_in cap_cmim w=20u l=20u   ; 0.6 pF
 
-* wire loads
-XCWIN in vss cparasitic c=30f      ; 300 um to the pad
-XCWOUT out vss cparasitic c=10f    ; 100 um to the output pin
-XCWX x vss cparasitic c=5f         ; 50 um inside
-XCWGAIN gain vss cparasitic c=3f   ; 30 um inside
-XCWPZ pz vss cparasitic c=20f      ; 200 um to the shaper
-XCWREF vref_in vss cparasitic c=30f ; 300 um to the shaper
 .ends csa

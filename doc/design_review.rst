@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit work by reviewers who had only the specification and
-the plan. The table keeps each fault they showed, the fix taken into the plan, and the test or run
-that covers it. "To come" marks a test that is not built yet; such items stand in the pending list.
+the plan. The first complete channel was then read from its own waveforms, the revised plan was
+reviewed again, and a second reading of the plan worked five more cases through it. The table keeps
+each fault that was shown, the fix taken, and the test or run that covers it. "To come" marks a
+test that is not built yet; such items stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -85,3 +87,127 @@ that covers it. "To come" marks a test that is not built yet; such items stand i
      - noted
      - Both are stated in the datasheet. A baseline holder is a later mode.
      - The leakage sweep make target is to come.
+   * - R13
+     - A disc toggle changed the vdd current by 10 uA, which the input pMOS with its source on vdd
+       turned into 0.6 fC at the input, and the search decided on the 2 us tail.
+     - high
+     - M1 and its replica take their source from vdd_in, which carries no switched current. The
+       benches feed vdd, vdd_in and vddd through their own 2 Ohm pads and return vss through 1 Ohm.
+     - Project row kick (kick bench, at most 0.02 fC). The trim row.
+   * - R14
+     - Shaper stage 1 lost 41 % of its swing at ff_hot, with its input 16 mV off vref_in.
+     - high
+     - Stage 1 keeps its gain with its input near vdd, pz settles within 200 ns, the stage 2
+       divider no longer loads vref_in.
+     - Gain, inl and range rows at every corner. The pulse bench prints pz_excursion_pct and
+       pz_settle_ns.
+   * - R15
+     - M1's current followed vdd and the resistor corner (474 to 766 uA), and Mc left
+       saturation at ff_hot for 80 fC.
+     - high
+     - The sink is a degenerated replica of a bandgap current, with a filtered gate.
+     - Range row at every corner. The crossings run is to come.
+   * - R16
+     - Bias filters with corners of 10 to 30 kHz let their resistors' noise into the signal path.
+     - high
+     - Filters of 2 MOhm and 60 pF (1.3 kHz) on the load, sink and MD gates, no filter resistor on
+       Mc's gate, a degenerated load.
+     - The enc row; the noise bench prints its ten largest contributors by device.
+   * - R17
+     - Gain per test charge hides the MIM corner (case 2 of the second review).
+     - high
+     - Every bench takes charge as the integral of the current into Ctest. A 3-bit gain trim on a
+       signal-path capacitor, chosen by a calibration event at code 4.
+     - Gain and threshold_error rows at every corner.
+   * - R18
+     - Trim bits were decided on one noisy sample, and the static decision sat one LSB from the
+       pulsed threshold (cases 3 and 5 of the second review).
+     - high
+     - Majority of N samples, each on a rising trip (N = 31 in the product, 1 in the transistor
+       run), and a settling wait before the first trial.
+     - Logic bench (majority and flipped-sample cases). The trim row. The model's residual with
+       noise is to come.
+   * - R19
+     - The untrimmed threshold spread 0.33 fC rms over 20 samples at tt.
+     - medium
+     - Baseline spread of at most 5 mV rms at vsh.
+     - The untrimmed row, printed beside the trimmed one.
+   * - R20
+     - The peaking time was 2.23 us at tt.
+     - medium
+     - 2.0 us within 5 % at tt.
+     - The pulse bench prints peaking_us at every corner.
+   * - R21
+     - The plan put the half LSB on the wrong side.
+     - high
+     - The plan now states vthr = vbl + Rth (Ishift - Ihalf + Itrim) in trim mode, as built.
+     - Logic bench balance points. The trim row.
+   * - R22
+     - A gain trim on a DC gain moves the leakage baseline.
+     - high
+     - The gain trim switches capacitance of the signal path only.
+     - The pulse bench's baseline at every code is to come.
+   * - R23
+     - One known line cannot set the gain while the pedestal is unknown.
+     - high
+     - The pedestal is the intercept of two test-pulse heights, the gain comes from the 59.5 keV
+       line.
+     - The model's calibration run is to come.
+   * - R24
+     - A majority of seven leaves 0.023 fC of noise.
+     - medium
+     - N = 31.
+     - Logic bench with N = 31. The model's residual is to come.
+   * - R25
+     - Bandwidth alone cannot hold pz to 2 % of a fast charge amplifier edge.
+     - medium
+     - pz settles within 200 ns; the gain stays within 2 % of tt.
+     - The pulse bench prints the pz excursion and its settling.
+   * - R26
+     - With the strip returned to ground, 1 mV of ripple on vdd put 30 fC on the input.
+     - high
+     - The strip returns to vdd_in on the board side of its pad in every bench.
+     - Project rows ripple_vdd and ripple_vdd_in (ripple bench, at most 0.05 fC).
+   * - R27
+     - The gain per true charge missed the row at ss_cold.
+     - high
+     - As R17.
+     - The gain row.
+   * - R28
+     - The trim covers 0.27 nA of leakage either side of 1 nA.
+     - noted
+     - Stated in the datasheet.
+     - The leakage sweep make target is to come.
+   * - R29
+     - The bandgap's pnpMPA stopped two of 30 transients with "timestep too small".
+     - medium
+     - Not traced yet. The stability bench found the bandgap loop at 14 degrees of phase margin,
+       which is now mended (see the design failures); whether that was the cause is not shown.
+     - Every CI transient completes. The crossings run is to come.
+   * - Case 1
+     - The hold capacitor floated while the channel waited for an event.
+     - high
+     - The sequencer holds the peak detector in reset while armed and releases it when disc
+       starts write.
+     - Logic bench (reset throughout the armed state).
+   * - Case 2
+     - Gain, ENC and threshold were read against a test charge that moves with the MIM corner.
+     - high
+     - As R17.
+     - Gain, enc and threshold_error rows.
+   * - Case 3
+     - Each trim bit was decided by one noisy sample.
+     - high
+     - As R18.
+     - Logic bench.
+   * - Case 4
+     - A second trim search could leave the sequencer waiting for read_done.
+     - high
+     - trim_start clears trim_done at once and forces the sequencer idle, with the peak detector
+       in reset, until the new search ends.
+     - Logic bench (re-trim from the armed, write and read states, and during a search).
+   * - Case 5
+     - Ihalf on top of the code doubles the trim offset.
+     - high
+     - Already built the right way in the first channel (one unit moved from Ishift to I1fC).
+     - Logic bench balance points. The trim row.

@@ -6,38 +6,40 @@ import numpy as np
 
 
 def read_points(text):
-    """(charges in fC, shaped and held amplitudes in V) from the lines 'point Q SHAPED HELD'."""
-    rows = re.findall(r"(?m)^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text)
+    """(nominal and injected charges in fC, shaped and held amplitudes in V) from 'point NOMINAL INJECTED SHAPED HELD'."""
+    rows = re.findall(r"(?m)^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text)
     if not rows:
         raise ValueError("no 'point' lines in the bench output")
     values = np.array(rows, dtype=float)
     if not np.all(np.isfinite(values)):
         raise ValueError("a point is not a number")
-    return values[:, 0], values[:, 1], values[:, 2]
+    return values[:, 0], values[:, 1], values[:, 2], values[:, 3]
 
 
-def fit_line(charges, amplitudes, low, high):
-    inside = (charges >= low) & (charges <= high)
+def fit_line(charges, amplitudes, low, high, nominal=None):
+    """Line through the points whose nominal charge (by default the charge itself) lies in low..high."""
+    inside = ((charges if nominal is None else np.asarray(nominal, float)) >= low) & \
+             ((charges if nominal is None else np.asarray(nominal, float)) <= high)
     if inside.sum() < 3:
         raise ValueError(f"fewer than three points from {low} to {high} fC")
     return np.polyfit(charges[inside], amplitudes[inside], 1), inside
 
 
-def inl_percent(charges, amplitudes, low=2.0, high=80.0):
+def inl_percent(charges, amplitudes, low=2.0, high=80.0, nominal=None):
     """Largest deviation from the best-fit line over low..high, as a share of the fitted full scale."""
     charges, amplitudes = np.asarray(charges, float), np.asarray(amplitudes, float)
-    (slope, offset), inside = fit_line(charges, amplitudes, low, high)
+    (slope, offset), inside = fit_line(charges, amplitudes, low, high, nominal)
     residual = amplitudes[inside] - (slope * charges[inside] + offset)
-    return float(np.max(np.abs(residual)) / (slope * high + offset) * 100)
+    return float(np.max(np.abs(residual)) / (slope * charges[inside].max() + offset) * 100)
 
 
-def linear_range(charges, amplitudes, low=2.0, high=80.0, tolerance_percent=1.0):
+def linear_range(charges, amplitudes, low=2.0, high=80.0, tolerance_percent=1.0, nominal=None):
     """Largest amplitude up to which every point lies within the tolerance of the line fitted over low..high.
 
     The tolerance is a share of the fitted amplitude at high, as for the nonlinearity."""
     charges, amplitudes = np.asarray(charges, float), np.asarray(amplitudes, float)
-    (slope, offset), _ = fit_line(charges, amplitudes, low, high)
-    full_scale = slope * high + offset
+    (slope, offset), inside = fit_line(charges, amplitudes, low, high, nominal)
+    full_scale = slope * charges[inside].max() + offset
     order = np.argsort(charges)
     reached = 0.0
     for charge, amplitude in zip(charges[order], amplitudes[order]):

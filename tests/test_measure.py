@@ -29,10 +29,12 @@ def test_range_stops_at_the_first_compressed_point_in_either_order():
 
 
 def test_read_points_and_garbled_lines():
-    charges, shaped, held = read_points("noise\npoint 2 0.04 0.041\npoint 80 1.6 1.602\n")
-    assert list(charges) == [2, 80] and list(held) == [0.041, 1.602]
+    nominal, injected, shaped, held = read_points("noise\npoint 2 1.95 0.04 0.041\npoint 80 81.1 1.6 1.602\n")
+    assert list(nominal) == [2, 80] and list(injected) == [1.95, 81.1] and list(held) == [0.041, 1.602]
     with pytest.raises(ValueError):
-        read_points("point 2 0.04 nan\n")
+        read_points("point 2 1.95 0.04 nan\n")
+    with pytest.raises(ValueError):
+        read_points("point 2 0.04 0.041\n")
     with pytest.raises(ValueError):
         read_points("nothing here\n")
 
@@ -87,3 +89,13 @@ def test_cut_or_garbled_raw_fails():
         read_ascii_raw(text.replace("2.0", "nan"))
     with pytest.raises(ValueError):
         noise_by_device(read_ascii_raw(raw_text([("v(other)", 1.0)])))
+
+
+def test_fit_range_follows_the_nominal_charge():
+    injected = CHARGES * 1.015
+    line = 0.02 * injected
+    assert inl_percent(injected, line, nominal=CHARGES) == pytest.approx(0, abs=1e-9)
+    bowed = line.copy()
+    bowed[CHARGES == 80] -= 0.016
+    assert inl_percent(injected, bowed, nominal=CHARGES) > 0.3
+    assert linear_range(injected, np.minimum(line, 1.7), nominal=CHARGES) == pytest.approx(0.02 * 80 * 1.015)
