@@ -27,9 +27,12 @@ xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write rea
 .include ../circuits/channel.spice
 caout aout 0 2p
 
-* The logic drives 0 on every output at the operating point, so hold floats until the
-* reset reaches the peak detector. A 1 TOhm shunt on every node gives the operating point.
-.option rshunt=1e12
+* The logic drives 0 on every output at the operating point, so hold and aout float until the
+* reset reaches the peak detector. 1 TOhm on each, for junction leakage, gives the operating
+* point. A shunt on every node (rshunt) would also sit on the 60 gate nodes of the drawn input
+* device, whose 0.16 nA at 1 TOhm would lift the baseline by 12 mV.
+rholdleak xchan.hold 0 1e12
+raoutleak aout 0 1e12
 
 * logic in Icarus, behind the kit's output buffers
 .model to_digital adc_bridge(in_low={vddd/2} in_high={vddd/2})

@@ -71,8 +71,11 @@ vstart start_src 0 pwl 0 0 1.5u 0 1.501u {vddd} 1.8u {vddd} 1.801u 0
 rstart start_src trim_start 50
 cstart trim_start 0 10f
 vdone read_done 0 0
-* The logic drives 0 on every output at the operating point, so hold floats until reset arrives.
-.option rshunt=1e12
+* The logic drives 0 on every output at the operating point, so hold and aout float until reset
+* arrives. 1 TOhm on each stands for junction leakage; rshunt on every node would also load the
+* drawn input device's 60 gate nodes.
+rholdleak xchan.hold 0 1e12
+raoutleak aout 0 1e12
 .model to_digital adc_bridge(in_low=0.6 in_high=0.6)
 abridge_in [clk rst_n trim_start disc peak read_done] [clk_d rst_n_d trim_start_d disc_d peak_d read_done_d] to_digital
 .model channel_logic_model d_cosim simulation="ivlng" sim_args=["./channel_logic.vvp"]
