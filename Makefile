@@ -4,7 +4,7 @@ BUILD := build/logic
 RTL   := rtl/channel_logic.sv
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all setup cosim logic-bench channel test signoff leakage-sweep undershoot-mismatch
+.PHONY: all setup cosim logic-bench channel test signoff undershoot-mismatch
 
 all: cosim layout
 
@@ -45,11 +45,6 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/csa.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
-# recorded runs outside CI, results in doc/recorded_runs.rst
-leakage-sweep: setup
-	signoff sim signoff/channel.toml leakage --corner tt --out build/leakage_tt
-	signoff sim signoff/channel.toml leakage --corner ss_cold --out build/leakage_ss_cold
-	signoff sim signoff/channel.toml leakage --corner ff_hot --out build/leakage_ff_hot
-
-undershoot-mismatch: setup cosim
+# recorded run outside CI, result in doc/design_failures.rst or the datasheet when made
+undershoot-mismatch: setup cosim layout
 	signoff sim signoff/channel.toml pulse --corner ss_cold --samples 20 --out build/undershoot_mismatch
