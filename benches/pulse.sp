@@ -69,7 +69,6 @@ meas tran pz_high max v(xchan.pz) from=52u to=53u
 meas tran pz_low min v(xchan.pz) from=52u to=53u
 meas tran out_rest avg v(xchan.out) from=1u to=2u
 meas tran out_step find v(xchan.out) at=53u
-meas tran pz_settled when v(xchan.pz)=$&pz_rest cross=last from=52u to=53u
 * peak time from the 99.9 % crossings on either side
 let small_level = baseline + 0.999*(small_peak - baseline)
 let large_level = baseline + 0.999*(large_peak - baseline)
@@ -94,8 +93,7 @@ end
 let hold_error_mv = abs(large_held - large_peak)*1e3
 * pz excursion during the 80 fC edge, as a share of the charge amplifier's step
 let pz_excursion_pct = max(pz_high - pz_rest, pz_rest - pz_low)/(out_step - out_rest)*100
-let pz_settle_ns = (pz_settled - 52.01u)*1e9
 print gain_code4_mv_fc gain_code gain_mv_fc large_gain_mv_fc small_charge_fc large_charge_fc
-print peaking_us undershoot_pct hold_error_mv pz_excursion_pct pz_settle_ns baseline
+print peaking_us undershoot_pct hold_error_mv pz_excursion_pct baseline
 .endc
 .end

@@ -79,8 +79,7 @@ iref9 0 xcsa9.vreffilter dc 0 ac 1
 op
 ac dec 20 10 1g
 
-let t_sh1 = v(pz1) / (v(xsh1.sh_reference) - v(pz1))
-let t_shref = v(xsh1.sh_reference) / (v(vref1) - v(xsh1.sh_reference))
+let t_sh1 = v(pz1) / (v(vref1) - v(pz1))
 let t_sh2 = v(xsh2.sh_n2) / (v(xsh2.sh_ref2) - v(xsh2.sh_n2))
 let t_pdw = v(holdw) / (v(xpdw.pd_ina) - v(holdw))
 let t_pdr = v(xpdr.pd_ina) / (v(holdr) - v(xpdr.pd_ina))
@@ -90,7 +89,6 @@ let t_bg = v(xbias8.bgo) / v(xbias7.bgo) - 1
 let t_ref = v(vref9) / (v(xcsa9.vreffilter) - v(vref9))
 
 let m_sh1 = mag(t_sh1)
-let m_shref = mag(t_shref)
 let m_sh2 = mag(t_sh2)
 let m_pdw = mag(t_pdw)
 let m_pdr = mag(t_pdr)
@@ -99,7 +97,6 @@ let m_vbl = mag(t_vbl)
 let m_bg = mag(t_bg)
 let m_ref = mag(t_ref)
 let p_sh1 = 180/pi*cph(t_sh1)
-let p_shref = 180/pi*cph(t_shref)
 let p_sh2 = 180/pi*cph(t_sh2)
 let p_pdw = 180/pi*cph(t_pdw)
 let p_pdr = 180/pi*cph(t_pdr)
@@ -109,7 +106,6 @@ let p_bg = 180/pi*cph(t_bg)
 let p_ref = 180/pi*cph(t_ref)
 
 meas ac f_sh1 when m_sh1=1 fall=1
-meas ac f_shref when m_shref=1 fall=1
 meas ac f_sh2 when m_sh2=1 fall=1
 meas ac f_pdw when m_pdw=1 fall=1
 meas ac f_pdr when m_pdr=1 fall=1
@@ -118,7 +114,6 @@ meas ac f_vbl when m_vbl=1 fall=1
 meas ac f_bg when m_bg=1 fall=1
 meas ac f_ref when m_ref=1 fall=1
 meas ac ph_sh1 find p_sh1 at=f_sh1
-meas ac ph_shref find p_shref at=f_shref
 meas ac ph_sh2 find p_sh2 at=f_sh2
 meas ac ph_pdw find p_pdw at=f_pdw
 meas ac ph_pdr find p_pdr at=f_pdr
@@ -127,7 +122,6 @@ meas ac ph_vbl find p_vbl at=f_vbl
 meas ac ph_bg find p_bg at=f_bg
 meas ac ph_ref find p_ref at=f_ref
 meas ac dc_sh1 find m_sh1 at=10
-meas ac dc_shref find m_shref at=10
 meas ac dc_sh2 find m_sh2 at=10
 meas ac dc_pdw find m_pdw at=10
 meas ac dc_pdr find m_pdr at=10
@@ -137,7 +131,6 @@ meas ac dc_bg find m_bg at=10
 meas ac dc_ref find m_ref at=10
 
 let pm_shaper1 = 180 + ph_sh1
-let pm_shaper_reference = 180 + ph_shref - 360 * ceil(ph_shref / 360)
 let pm_shaper2 = 180 + ph_sh2
 let pm_pd_write = 180 + ph_pdw
 let pm_pd_read = 180 + ph_pdr
@@ -147,7 +140,6 @@ let pm_vbl = 180 + ph_vbl - 360 * ceil(ph_vbl / 360)
 let pm_bandgap = 180 + ph_bg - 360 * ceil(ph_bg / 360)
 let pm_vref_in = 180 + ph_ref - 360 * ceil(ph_ref / 360)
 let fc_shaper1_mhz = f_sh1/1e6
-let fc_shaper_reference_mhz = f_shref/1e6
 let fc_shaper2_mhz = f_sh2/1e6
 let fc_pd_write_mhz = f_pdw/1e6
 let fc_pd_read_mhz = f_pdr/1e6
@@ -156,9 +148,6 @@ let fc_vbl_mhz = f_vbl/1e6
 let fc_bandgap_mhz = f_bg/1e6
 let fc_vref_in_mhz = f_ref/1e6
 let pm_min_deg = pm_shaper1
-if pm_shaper_reference < pm_min_deg
-  let pm_min_deg = pm_shaper_reference
-end
 if pm_shaper2 < pm_min_deg
   let pm_min_deg = pm_shaper2
 end
@@ -180,9 +169,9 @@ end
 if pm_vref_in < pm_min_deg
   let pm_min_deg = pm_vref_in
 end
-print pm_shaper1 pm_shaper_reference pm_shaper2 pm_pd_write pm_pd_read pm_pd_reset pm_vbl pm_bandgap pm_vref_in
-print fc_shaper1_mhz fc_shaper_reference_mhz fc_shaper2_mhz fc_pd_write_mhz fc_pd_read_mhz fc_pd_reset_mhz fc_vbl_mhz fc_bandgap_mhz fc_vref_in_mhz
-print dc_sh1 dc_shref dc_sh2 dc_pdw dc_pdr dc_pdz dc_vbl dc_bg dc_ref
+print pm_shaper1 pm_shaper2 pm_pd_write pm_pd_read pm_pd_reset pm_vbl pm_bandgap pm_vref_in
+print fc_shaper1_mhz fc_shaper2_mhz fc_pd_write_mhz fc_pd_read_mhz fc_pd_reset_mhz fc_vbl_mhz fc_bandgap_mhz fc_vref_in_mhz
+print dc_sh1 dc_sh2 dc_pdw dc_pdr dc_pdz dc_vbl dc_bg dc_ref
 print pm_min_deg
 .endc
 .end

@@ -97,11 +97,9 @@ test that is not built yet; such items stand in the pending list.
    * - R14
      - Shaper stage 1 lost 41 % of its swing at ff_hot, with its input 16 mV off vref_in.
      - high
-     - Stage 1 and stage 2 are folded-cascode amplifiers whose input pairs stay saturated with
-       their inputs near vdd. The shaper's own reference buffer drives stage 1 and the divider,
-       so vref_in drives only a gate.
-     - Gain, inl and range rows at every corner. The pulse bench prints pz_excursion_pct and
-       pz_settle_ns.
+     - Folded-cascode stages with the shaper's own reference buffer, built on the schematic but
+       not yet in the channel (see the design failures). Not fixed in the channel.
+     - Gain, inl and range rows at every corner. The pulse bench prints pz_excursion_pct.
    * - R15
      - M1's current followed vdd and the resistor corner (474 to 766 uA), and Mc left
        saturation at ff_hot for 80 fC.
@@ -117,9 +115,9 @@ test that is not built yet; such items stand in the pending list.
    * - R17
      - Gain per test charge hides the MIM corner (case 2 of the second review).
      - high
-     - Every bench takes charge as the integral of the current into Ctest. A 3-bit gain trim moves
-       capacitance from stage 2's C1 to its C2 (their product fixed), chosen by a calibration
-       event at code 4. Trimming Csh1 alone moved the peaking time nearly as much as the gain.
+     - Every bench takes charge as the integral of the current into Ctest and picks the gain code
+       nearest 20 mV/fC from a calibration event at code 4. The 3-bit gain trim (stage 2's C1
+       against C2, their product fixed) is not yet in the channel.
      - Gain and threshold_error rows at every corner.
    * - R18
      - Trim bits were decided on one noisy sample, and the static decision sat one LSB from the
@@ -148,8 +146,7 @@ test that is not built yet; such items stand in the pending list.
      - A gain trim on a DC gain moves the leakage baseline.
      - high
      - The gain trim switches capacitance of the signal path only.
-     - Baseline at each code on the schematic (74.6 mV above vbl at every code). A printed
-       baseline for every code in the pulse bench is to come.
+     - The pulse bench's baseline at every code is to come with the trim.
    * - R23
      - One known line cannot set the gain while the pedestal is unknown.
      - high

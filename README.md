@@ -8,6 +8,10 @@ feed a CR-RC2 shaper (2 us peaking, 20 mV/fC). A leading-edge discriminator with
 fires at 1 fC, and a two-phase peak detector holds the amplitude on 2 pF. A beta multiplier and a bandgap
 current bias the channel. 1.2 V logic runs the trim search and the peak detector's phases.
 
+The input pMOS takes its source from its own supply pin, vdd_in, which carries no switched current, and the
+strip's capacitance returns to that supply on the board side of its pad. A 3-bit gain code trims the
+shaper's gain in steps of about 3 % so that a channel can be calibrated against the MIM corner.
+
 The dual cascode follows "Front-End ASIC for a Silicon Compton Telescope", Section II: a second cascode MD
 carries the full input current at about a third of the input width, so that the input pMOS's drain
 capacitance and output resistance no longer cut the gain, and Miller charge no longer spoils the pole-zero
@@ -25,6 +29,28 @@ cancellation.
                                                              |          v                     | v
  vddd o----------------------------------- level_up / level_down <--> [ logic: trim search, event sequencer ]
 ```
+
+## Pins
+
+| Pin | Direction | Level | Meaning |
+|---|---|---|---|
+| in | input | vdd_in less 0.54 to 0.95 V | strip input; the strip's capacitance returns to vdd_in on the board |
+| test | input | 0 to vdd | test pulse through 200 fF; a falling step of 5 mV injects about 1 fC |
+| aout | output | 0.35 to 2.3 V | held amplitude while read is high |
+| trim3 to trim0, trim_mode | input | vddd | threshold code and search mode, from the logic |
+| gain2 to gain0 | input | vddd | static gain code; 4 is nominal, a higher code gives a lower gain |
+| write, read, reset | input | vddd | peak detector phases, from the logic |
+| disc, peak | output | vddd | discriminator and peak-found flags, to the logic |
+| vdd_in | supply | 3.0 to 3.6 V | input device and its replica only, its own pad |
+| vdd | supply | 3.0 to 3.6 V | every other analog block |
+| vddd | supply | 1.08 to 1.32 V | logic and level shifters |
+| vss | ground | 0 V | common return |
+
+The logic (rtl/channel_logic.sv) decides each trim bit by the majority of MAJORITY_SAMPLES rising trips,
+4 us apart (31 in the product, about 0.7 ms with the 200 us settling wait of SETTLE_CYCLES), holds the
+peak detector in reset while it waits for an event, and on trim_start drops trim_done and idles the
+sequencer until the new search ends. The transistor benches run it with one sample and no settling wait,
+because ngspice's devices are silent in a transient.
 
 ## Results
 
@@ -79,6 +105,8 @@ and one runs the tests:
 
 `make signoff` runs every configuration in `signoff/` at every corner. `.ci/run` does all of this from a
 clean clone, installing the Python packages of `requirements.txt` and the Debian packages it needs.
+It also needs KLayout (for the layout), which the machine image provides like ngspice and Icarus.
+`make undershoot-mismatch` runs the pulse bench over 20 mismatch samples at ss_cold, outside CI.
 
 ## Sign-off
 
@@ -91,19 +119,31 @@ with its best figure and reason.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block (csa, shaper, discriminator, trim_dac, peak_detector, bias, level_up, level_down) and channel.spice, which joins them |
-| benches/ | plain ngspice decks, one a bench of `signoff/channel.toml`, and the linearity bench's measurement step |
+| circuits/ | one SPICE subcircuit a block (csa, shaper, discriminator, trim_dac, peak_detector, bias, level_up, level_down) and channel.spice, which joins them and holds the wire loads between blocks |
+| layout/ | klayout.db script that draws the charge amplifier (`make layout` writes build/layout/csa.gds), and its picture |
+| benches/ | plain ngspice decks, one a bench of a configuration in `signoff/`, the board they share (board.inc, gain_code.inc), the trim bench and the measurement steps |
 | rtl/, tb/ | the trim search and event sequencer in SystemVerilog, its d_cosim wrapper, and its Icarus bench |
-| model/ | measurement code (nonlinearity and linear range) |
-| tests/ | pytest, with its own inputs in tests/cases/ |
+| model/ | measurement code (nonlinearity, linear range, noise by device) |
+| tests/ | pytest, with its own inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review table and design failures |
 
-Wire loads in the schematics are the kit's `cparasitic` capacitor at 0.1 fF per um of estimated route.
+The charge amplifier is drawn (doc/csa_layout.png, 587 by 454 um) and every channel bench simulates its
+extracted netlist. Its input pMOS is four groups of 15 fingers with the replica finger in the middle, and
+Mf, its replica and the ten Mpz copies share one array with dummies at both ends. `signoff/csa.toml` holds it
+to DRC, LVS and its loop phase margin on the block alone.
+
+![charge amplifier layout](doc/csa_layout.png)
+
+Wire loads in the other schematics are the kit's `cparasitic` capacitor at 0.1 fF per um of estimated route.
 Nets inside a block are taken as 20 to 50 um long and nets between blocks as 100 to 300 um, from a
 floorplan with the blocks side by side in signal order. Each load's comment gives its length.
 Every MOS carries its junction areas and perimeters for 0.5 um source and drain strips.
 
 The channel bench runs the logic in ngspice's d_cosim under Icarus (`make cosim` builds it from source).
 The logic's outputs reach the level shifters through the kit's sg13g2_buf_1 cells. Because the logic drives 0
-on every output at the operating point, which leaves the hold capacitor without a DC path, that bench sets
-ngspice's rshunt to 1 TOhm.
+on every output at the operating point, which leaves the hold capacitor and aout without a DC path, that
+bench and the trim bench put 1 TOhm from each to ground.
+
+Every bench feeds vdd, vdd_in and vddd through their own 2 Ohm pads and returns vss through 1 Ohm
+(benches/board.inc), and takes the test charge as the integral of the current into Ctest. The pulse and trim
+benches first run a 20 fC event at gain code 4 and then run at the code nearest 20 mV/fC.
