@@ -9,8 +9,8 @@ fires at 1 fC, and a two-phase peak detector holds the amplitude on 2 pF. A beta
 current bias the channel. 1.2 V logic runs the trim search and the peak detector's phases.
 
 The input pMOS takes its source from its own supply pin, vdd_in, which carries no switched current, and the
-strip's capacitance returns to that supply on the board side of its pad. A 3-bit gain code trims the
-shaper's gain in steps of about 3 % so that a channel can be calibrated against the MIM corner.
+strip's capacitance returns to that supply on the board side of its pad. The pins of a 3-bit gain code are
+in place, but this version's shaper does not use them yet.
 
 The dual cascode follows "Front-End ASIC for a Silicon Compton Telescope", Section II: a second cascode MD
 carries the full input current at about a third of the input width, so that the input pMOS's drain
@@ -38,7 +38,7 @@ cancellation.
 | test | input | 0 to vdd | test pulse through 200 fF; a falling step of 5 mV injects about 1 fC |
 | aout | output | 0.35 to 2.3 V | held amplitude while read is high |
 | trim3 to trim0, trim_mode | input | vddd | threshold code and search mode, from the logic |
-| gain2 to gain0 | input | vddd | static gain code; 4 is nominal, a higher code gives a lower gain |
+| gain2 to gain0 | input | vddd | static gain code through level shifters; not used by this version's shaper |
 | write, read, reset | input | vddd | peak detector phases, from the logic |
 | disc, peak | output | vddd | discriminator and peak-found flags, to the logic |
 | vdd_in | supply | 3.0 to 3.6 V | input device and its replica only, its own pad |
@@ -55,40 +55,56 @@ because ngspice's devices are silent in a transient.
 ## Results
 
 All figures below come from the run of `signoff run signoff/channel.toml` that `.ci/run` made on a clean
-clone of this tree, on the schematic (estimated wire loads and junction areas, no extracted layout yet).
-It ended SIGNOFF OPEN. The corners are the locked ones: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C),
-ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C).
+clone of this tree, with the charge amplifier extracted from its layout and every other block on its
+schematic (estimated wire loads and junction areas). It ended SIGNOFF OPEN, and `signoff run
+signoff/csa.toml` ended SIGNOFF PASS. The corners are the locked ones: tt (3.3 V, 27 C), ss_cold (3.0 V,
+-40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Charge is the integral of the current into Ctest.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| function_tt: trims, shapes, fires at 1 fC, holds the peak | pass | pass | | met |
-| function, every corner | pass | pass | fail at ss_hot, ff_hot | pending |
-| ENC at 30 pF (estimate from .noise) | at most 380 e | 403.7 e | 501.0 e at ff_hot | pending |
-| Gain at the shaper output (20 fC) | 18 to 22 mV/fC | 18.86 | 15.89 at ff_hot | pending |
-| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.259 % | 0.956 % at ff_hot | pending |
-| Linear range above baseline | at least 1.6 V | 1.944 V | 1.415 V at ff_hot | pending |
-| Undershoot after 80 fC | at most 1 % | 0.0002 % | 0.164 % at ss_hot | met |
-| Charge amplifier loop phase margin, 30 pF | at least 55 deg | 74.7 deg | 73.9 deg at ff_hot | met |
-| Supply power, quiescent | at most 6 mW | 3.35 mW | | met |
-| Least other phase margin (shaper, peak detector) | at least 45 deg | 61.9 deg | 60.4 deg at ff_hot | met |
-| Bias core current after a 1 ms ramp, -40 and 85 C | at least 1 uA | 2.40 uA | 2.16 uA at ss_cold | met |
-| Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.6 mV | 66.2 mV at ff_hot | missed |
-| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | met |
-| Threshold error after trim, 20 mismatch samples | at most 0.12 fC | 0.001 to 0.401 fC, 11 of 20 over | | pending |
-| Threshold error before trim, 20 samples (stretch, printed) | | 0.069 to 1.134 fC | | printed |
-| Model rows, flow rows | | not built | | pending |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| function_tt: trims, shapes, fires at 1 fC, holds the peak | pass | pass | | | | met |
+| function, every corner | pass | pass | no operating point | no operating point | no operating point | pending |
+| ENC at 30 pF (estimate from .noise, extracted charge amplifier) | at most 380 e | 357.7 | 337.2 | 410.3 | 424.4 | pending |
+| Gain at the shaper output, per injected charge | 18 to 22 mV/fC | 18.98 | no operating point | 17.02 | 16.06 | pending |
+| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.126 | | 1.085 | 1.498 | pending |
+| Linear range above baseline | at least 1.6 V | 1.599 | | 0.400 | 0 | pending |
+| Undershoot after 80 fC | at most 1 % | 0.004 | no operating point | 0 | 0 | pending |
+| Charge amplifier loop phase margin, 30 pF, extracted | at least 55 deg | 76.0 | 74.5 | 76.8 | 73.5 | met |
+| The same on the block alone (signoff/csa.toml) | at least 55 deg | see its run | | | | met |
+| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.231 | | | | pending |
+| Supply power, quiescent | at most 6 mW | 3.44 | | | | met |
+| Disc or peak detector phase, charge on the input (project row) | at most 0.02 fC | 0.009 | | | | see pending |
+| 1 mV of 100 kHz on vdd, charge on the input (project row) | at most 0.05 fC | 0.014 | | | | see pending |
+| 1 mV of 100 kHz on vdd_in, charge on the input (project row) | at most 0.05 fC | 0.36 | | | | pending |
+| Peaking time (printed) | 2.0 us within 5 % at tt | 2.28 | | 2.81 | 2.10 | not met |
+| Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.1 | | 10.9 | 64.7 | missed |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | met |
+| Model rows, flow rows | | not built | | | | pending |
 
-The pulse bench gives a peaking time of 2.23 us at tt. The trim rows come from the same CI run, whose 20 trim samples took most of its 10 minutes of wall time on 8 cores (71 CPU-minutes).
+Empty cells were not read from that run before this table was written; `signoff/pending` holds the rows
+that were open when it was committed. The power figure was read from a run of the power bench at tt on
+the same tree (3.44 mW), and the kick and ripple figures at tt from single-bench runs before the shaper
+was put back to the first one (the same shaper as now).
 
-Known limitations of this first cut:
+The CI run that made the table started at about the end of this work, on 8 cores; its wall time is
+about an hour, against the 30 minutes aimed at, most of it the 20 trim samples on the extracted charge
+amplifier (about 10 minutes each).
 
-- ENC at 30 pF is over the specification's 380 e at typical. Bias-cell noise reaching the charge
-  amplifier's load and cascodes, and the input device's gate resistance, are the largest terms after M1.
-- The held amplitude of a small event sits 10 to 20 mV above its shaped peak, and that of an 80 fC event
-  about 7 mV above, against the 3 mV goal. The channel bench therefore judges only the 80 fC hold.
-- The gain per test charge is 5 % lower at 2 fC than at 80 fC.
+Known limitations of this version:
+
+- The whole channel's operating point fails at the slow corners with some combinations of blocks (gmin and
+  source stepping fail, then the bandgap's pnpMPA stops the transient), so the function row has no figure
+  there. The cause is not traced.
+- The shaper is the first channel's: its stage 1 loses gain hot, which costs gain, nonlinearity and range at
+  ss_hot and ff_hot and lifts the hot baseline. A folded-cascode shaper with a gain trim is built on the
+  branch shaper-folded-cascode but is not in the channel (see the design failures).
+- ENC is over 380 e at the hot corners. After M1, Mf and the leakage, the largest terms are the shaper's own
+  bias mirror and its stage 2 resistors.
+- M1 runs at 430 to 650 uA over the corners (bandgap current over rppd, which moves 10 % with the resistor
+  corner), against the plan's 600 uA within 10 %.
+- Mc leaves saturation at the 80 fC peak at ff_hot.
+- The held amplitude sits 10 to 16 mV above the shaped peak at tt, against the 3 mV goal.
 - The baseline moves by 3.7 fC for each nA of leakage (a DC-coupled shaper without a baseline holder).
-  The gain per absolute charge follows the MIM corner by up to 10 %, because Ctest and Cf are both cap_cmim.
 - The co-simulated logic is not in the power figure (the level shifters' 1.2 V supply is).
 
 ## Getting started
