@@ -83,8 +83,8 @@ signoff/csa.toml` ended SIGNOFF PASS. The corners are the locked ones: tt (3.3 V
 
 Empty cells were not read from that run before this table was written; `signoff/pending` holds the rows
 that were open when it was committed. The power figure was read from a run of the power bench at tt on
-the same tree (3.44 mW), and the kick and ripple figures at tt from single-bench runs before the shaper
-was put back to the first one (the same shaper as now).
+this tree before the last bench changes (3.44 mW), and the kick and ripple figures at tt from single-bench
+runs with the charge amplifier on its schematic.
 
 The CI run that made the table started at about the end of this work, on 8 cores; its wall time is
 about an hour, against the 30 minutes aimed at, most of it the 20 trim samples on the extracted charge
