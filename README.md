@@ -73,9 +73,9 @@ signoff/csa.toml` ended SIGNOFF PASS. The corners are the locked ones: tt (3.3 V
 | The same on the block alone (signoff/csa.toml) | at least 55 deg | see its run | | | | met |
 | Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.231 | | | | pending |
 | Supply power, quiescent | at most 6 mW | 3.44 | | | | met |
-| Disc or peak detector phase, charge on the input (project row) | at most 0.02 fC | 0.009 | | | | see pending |
-| 1 mV of 100 kHz on vdd, charge on the input (project row) | at most 0.05 fC | 0.014 | | | | see pending |
-| 1 mV of 100 kHz on vdd_in, charge on the input (project row) | at most 0.05 fC | 0.36 | | | | pending |
+| Disc or peak detector phase, charge on the input (project row) | at most 0.02 fC | 0.0097 | disc did not toggle | disc did not toggle | disc did not toggle | pending |
+| 1 mV of 100 kHz on vdd, charge on the input (project row) | at most 0.05 fC | 0.049 | | 0.065 | 0.203 | pending |
+| 1 mV of 100 kHz on vdd_in, charge on the input (project row) | at most 0.05 fC | 0.42 | | 0.43 | 0.43 | pending |
 | Peaking time (printed) | 2.0 us within 5 % at tt | 2.28 | | 2.81 | 2.10 | not met |
 | Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.1 | | 10.9 | 64.7 | missed |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | met |
@@ -83,8 +83,7 @@ signoff/csa.toml` ended SIGNOFF PASS. The corners are the locked ones: tt (3.3 V
 
 Empty cells were not read from that run before this table was written; `signoff/pending` holds the rows
 that were open when it was committed. The power figure was read from a run of the power bench at tt on
-this tree before the last bench changes (3.44 mW), and the kick and ripple figures at tt from single-bench
-runs with the charge amplifier on its schematic.
+this tree before the last bench changes (3.44 mW); the CI run gave 3.44 mW too.
 
 The CI run that made the table started at about the end of this work, on 8 cores; its wall time is
 about an hour, against the 30 minutes aimed at, most of it the 20 trim samples on the extracted charge
