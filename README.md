@@ -63,7 +63,7 @@ signoff/csa.toml` ended SIGNOFF PASS. The corners are the locked ones: tt (3.3 V
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | function_tt: trims, shapes, fires at 1 fC, holds the peak | pass | pass | | | | met |
-| function, every corner | pass | pass | no operating point | no operating point | no operating point | pending |
+| function, every corner | pass | pass | not finished in 30 min | no operating point | no operating point | pending |
 | ENC at 30 pF (estimate from .noise, extracted charge amplifier) | at most 380 e | 357.7 | 337.2 | 410.3 | 424.4 | pending |
 | Gain at the shaper output, per injected charge | 18 to 22 mV/fC | 18.98 | no operating point | 17.02 | 16.06 | pending |
 | Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.126 | | 1.085 | 1.498 | pending |
@@ -71,7 +71,7 @@ signoff/csa.toml` ended SIGNOFF PASS. The corners are the locked ones: tt (3.3 V
 | Undershoot after 80 fC | at most 1 % | 0.004 | no operating point | 0 | 0 | pending |
 | Charge amplifier loop phase margin, 30 pF, extracted | at least 55 deg | 76.0 | 74.5 | 76.8 | 73.5 | met |
 | The same on the block alone (signoff/csa.toml) | at least 55 deg | see its run | | | | met |
-| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.231 | | | | pending |
+| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.2415, 8 of 20 over | | | | pending |
 | Supply power, quiescent | at most 6 mW | 3.44 | | | | met |
 | Disc or peak detector phase, charge on the input (project row) | at most 0.02 fC | 0.0097 | disc did not toggle | disc did not toggle | disc did not toggle | pending |
 | 1 mV of 100 kHz on vdd, charge on the input (project row) | at most 0.05 fC | 0.049 | | 0.065 | 0.203 | pending |
@@ -85,9 +85,10 @@ Empty cells were not read from that run before this table was written; `signoff/
 that were open when it was committed. The power figure was read from a run of the power bench at tt on
 this tree before the last bench changes (3.44 mW); the CI run gave 3.44 mW too.
 
-The CI run that made the table started at about the end of this work, on 8 cores; its wall time is
-about an hour, against the 30 minutes aimed at, most of it the 20 trim samples on the extracted charge
-amplifier (about 10 minutes each).
+The CI run that made the table started at about the end of this work, on 8 cores; its channel
+configuration took 51 minutes on 8 cores, against the 30 minutes aimed at: the channel bench at ss_cold
+ran into its time-out, and each of the 20 trim samples on the extracted charge amplifier takes about 10
+minutes.
 
 Known limitations of this version:
 
