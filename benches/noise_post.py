@@ -29,10 +29,7 @@ for block in re.finditer(r"(?ms)^\.subckt (\S+).*?^\.ends", netlist):
         gates[f"x{block[1]}.{device}"] = gate
 grouped = {}
 for device, value in devices:
-    name = device
-    for instance, block in (("xcsa", "csa"),):
-        if device.startswith(instance + ".") and f"x{block}.{device[len(instance) + 1:]}" in gates:
-            name = f"{instance}.gate_{gates[f'x{block}.{device[len(instance) + 1:]}']}"
+    name = f"xcsa.gate_{gates[device]}" if device.startswith("xcsa.") and device in gates else device
     grouped[name] = grouped.get(name, 0.0) + value ** 2
 devices = sorted(((name, total ** 0.5) for name, total in grouped.items()), key=lambda pair: -pair[1])
 

@@ -18,8 +18,8 @@ def read_points(text):
 
 def fit_line(charges, amplitudes, low, high, nominal=None):
     """Line through the points whose nominal charge (by default the charge itself) lies in low..high."""
-    inside = ((charges if nominal is None else np.asarray(nominal, float)) >= low) & \
-             ((charges if nominal is None else np.asarray(nominal, float)) <= high)
+    selector = charges if nominal is None else np.asarray(nominal, float)
+    inside = (selector >= low) & (selector <= high)
     if inside.sum() < 3:
         raise ValueError(f"fewer than three points from {low} to {high} fC")
     return np.polyfit(charges[inside], amplitudes[inside], 1), inside
