@@ -25,14 +25,18 @@ cread read_done 0 10f
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
+.include bias_start.inc
 caout aout 0 2p
 
 * The logic drives 0 on every output at the operating point, so hold and aout float until the
-* reset reaches the peak detector. 1 TOhm on each, for junction leakage, gives the operating
-* point. A shunt on every node (rshunt) would also sit on the 60 gate nodes of the drawn input
-* device, whose 0.16 nA at 1 TOhm would lift the baseline by 12 mV.
-rholdleak xchan.hold 0 1e12
-raoutleak aout 0 1e12
+* reset reaches the peak detector. A 100 MOhm switch holds each to ground for the operating point
+* only and opens at 0.2 us, long before the search. With 1 TOhm of leakage instead, the operating
+* point failed at ss_hot and ff_hot. A shunt on every node (rshunt) would also load the drawn
+* input device's 60 gate nodes.
+.model start_switch sw(vt=0.5 vh=0.1 ron=1e8 roff=1e16)
+vstart_hold hold_start 0 pwl 0 1 0.2u 1 0.21u 0
+shold xchan.hold 0 hold_start 0 start_switch
+saout aout 0 hold_start 0 start_switch
 
 * logic in Icarus, behind the kit's output buffers
 .model to_digital adc_bridge(in_low={vddd/2} in_high={vddd/2})

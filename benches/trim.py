@@ -34,6 +34,7 @@ vgain0 gain0_src 0 {{gain_bit0*vddd}}
 rg0 gain0_src gain0 1k
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include {ROOT / 'circuits/channel.spice'}
+.include {ROOT / 'benches/bias_start.inc'}
 caout aout 0 2p
 xbuf3 trim3 trim3_l vddd 0 sg13g2_buf_1
 xbuf2 trim2 trim2_l vddd 0 sg13g2_buf_1
@@ -71,11 +72,15 @@ vstart start_src 0 pwl 0 0 1.5u 0 1.501u {vddd} 1.8u {vddd} 1.801u 0
 rstart start_src trim_start 50
 cstart trim_start 0 10f
 vdone read_done 0 0
-* The logic drives 0 on every output at the operating point, so hold and aout float until reset
-* arrives. 1 TOhm on each stands for junction leakage; rshunt on every node would also load the
-* drawn input device's 60 gate nodes.
-rholdleak xchan.hold 0 1e12
-raoutleak aout 0 1e12
+* The logic drives 0 on every output at the operating point, so hold and aout float until the
+* reset reaches the peak detector. A 100 MOhm switch holds each to ground for the operating point
+* only and opens at 0.2 us, long before the search. With 1 TOhm of leakage instead, the operating
+* point failed at ss_hot and ff_hot. A shunt on every node (rshunt) would also load the drawn
+* input device's 60 gate nodes.
+.model start_switch sw(vt=0.5 vh=0.1 ron=1e8 roff=1e16)
+vstart_hold hold_start 0 pwl 0 1 0.2u 1 0.21u 0
+shold xchan.hold 0 hold_start 0 start_switch
+saout aout 0 hold_start 0 start_switch
 .model to_digital adc_bridge(in_low=0.6 in_high=0.6)
 abridge_in [clk rst_n trim_start disc peak read_done] [clk_d rst_n_d trim_start_d disc_d peak_d read_done_d] to_digital
 .model channel_logic_model d_cosim simulation="ivlng" sim_args=["./channel_logic.vvp"]
