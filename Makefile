@@ -4,7 +4,7 @@ BUILD := build/logic
 RTL   := rtl/channel_logic.sv
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all setup cosim logic-bench channel test signoff undershoot-mismatch
+.PHONY: all setup cosim logic-bench channel test signoff undershoot-mismatch leakage-sweep
 
 all: cosim layout
 
@@ -48,3 +48,9 @@ layout:
 # recorded run outside CI, result in doc/design_failures.rst or the datasheet when made
 undershoot-mismatch: setup cosim layout
 	signoff sim signoff/channel.toml pulse --corner ss_cold --samples 20 --out build/undershoot_mismatch
+
+# baseline against strip leakage at each corner, a recorded run outside CI, result in doc/leakage.rst
+leakage-sweep: layout
+	status=0; for corner in tt ss_cold ss_hot ff_hot; do \
+	signoff sim benches/leakage.toml leakage --corner $$corner --out build/leakage/$$corner || status=1; \
+	done; exit $$status

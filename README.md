@@ -123,6 +123,7 @@ and one runs the tests:
 clean clone, installing the Python packages of `requirements.txt` and the Debian packages it needs.
 It also needs KLayout (for the layout), which the machine image provides like ngspice and Icarus.
 `make undershoot-mismatch` runs the pulse bench over 20 mismatch samples at ss_cold, outside CI.
+`make leakage-sweep` records the baseline against strip leakage from 0 to 2 nA at every corner, outside CI.
 
 ## Sign-off
 
