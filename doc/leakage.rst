@@ -10,16 +10,16 @@ discriminator in event mode and the peak detector in reset. One sweep goes from 
 0.25 nA steps and another from 1 nA down to 0 nA in 10 pA steps, each point starting from the one
 before. At 1 nA the bench then sets the discriminator to trim mode and reads the threshold at codes
 0 and 15 from two more operating points. All figures come from the schematic with the charge
-amplifier extracted from its layout; the other blocks are on their schematics. Each corner was
-run by
+amplifier extracted from its layout; the other blocks are on their schematics. They were read from
+one run of ``make leakage-sweep``, which runs, for each corner (CORNER one of tt, ss_cold, ss_hot
+and ff_hot):
 
 .. code-block:: sh
 
    signoff sim benches/leakage.toml leakage --corner CORNER --out build/leakage/CORNER
 
-with CORNER one of tt, ss_cold, ss_hot and ff_hot, and ``make leakage-sweep`` runs the four in
-turn. No run's log shows a transient operating point, and the bench's step that works out the
-figures fails if one does.
+No run's log shows a transient operating point, and the bench's step that works out the figures
+fails if one does.
 
 Earlier forms of the sweep failed at tt. A fresh operating point at no leakage failed in every
 stepping mode, and ngspice went on to a transient operating point. A sweep step from 0.25 nA
