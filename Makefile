@@ -4,7 +4,7 @@ BUILD := build/logic
 RTL   := rtl/channel_logic.sv
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all setup cosim logic-bench channel test signoff undershoot-mismatch
+.PHONY: all setup cosim logic-bench channel test signoff undershoot-mismatch crossings
 
 all: cosim layout
 
@@ -48,3 +48,27 @@ layout:
 # recorded run outside CI, result in doc/design_failures.rst or the datasheet when made
 undershoot-mismatch: setup cosim layout
 	signoff sim signoff/channel.toml pulse --corner ss_cold --samples 20 --out build/undershoot_mismatch
+
+# crossed corners of benches/crossings.toml, each block's shortest bench, run once outside CI;
+# two simulations at a time, result in doc/crossings.rst
+CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_mos_fast_passives fast_mos_slow_passives
+CROSSING_BENCHES := loop stability startup kick headroom release
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).txt))
+# the two diagnostic benches at the locked corners, for comparison
+CROSSING_RUNS += $(foreach corner,tt ss_cold ss_hot ff_hot,$(foreach bench,headroom release,build/crossings/$(corner)/$(bench).txt))
+
+crossings: cosim layout
+	rm -rf build/crossings
+	$(MAKE) -k -j 2 --output-sync=target $(CROSSING_RUNS); status=$$?; \
+	grep -h '^row ' build/crossings/*/*.txt; exit $$status
+
+# release runs at both temperatures of the startup row
+build/crossings/%/release.txt:
+	mkdir -p $(@D)
+	signoff sim benches/crossings.toml release --corner $* --at temp=-40,85 -j 1 --out build/crossings/$*/release > $@.part 2>&1; \
+	status=$$?; cat $@.part; mv $@.part $@; exit $$status
+
+build/crossings/%.txt:
+	mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -j 1 --out build/crossings/$* > $@.part 2>&1; \
+	status=$$?; cat $@.part; mv $@.part $@; exit $$status
