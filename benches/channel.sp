@@ -25,7 +25,7 @@ cread read_done 0 10f
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
-.include bias_start.inc
+.include operating_point.inc
 caout aout 0 2p
 
 * The logic drives 0 on every output at the operating point, so hold and aout float until the

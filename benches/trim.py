@@ -34,7 +34,7 @@ vgain0 gain0_src 0 {{gain_bit0*vddd}}
 rg0 gain0_src gain0 1k
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include {ROOT / 'circuits/channel.spice'}
-.include {ROOT / 'benches/bias_start.inc'}
+.include {ROOT / 'benches/operating_point.inc'}
 caout aout 0 2p
 xbuf3 trim3 trim3_l vddd 0 sg13g2_buf_1
 xbuf2 trim2 trim2_l vddd 0 sg13g2_buf_1
