@@ -6,17 +6,18 @@
 vtest test_src 0 1.0
 rtest test_src test 50
 
-* Trim code 4 puts the event threshold 10 mV above the baseline and the trim-mode threshold
-* 11 mV below it, so trim_mode toggles disc.
+* In trim mode, code 15 puts the threshold above the baseline and code 0 below it wherever the
+* trim can reach the baseline, so disc goes up at 10 us and down at 20 us. The four code bits and
+* the DAC switch with it, which the figure includes.
+rmode logic_high trim_mode 1k
 vhigh logic_high 0 {vddd}
-rt3 0 trim3 1k
-rt2 logic_high trim2 1k
-rt1 0 trim1 1k
-rt0 0 trim0 1k
+vcode code_src 0 pwl 0 {vddd} 10u {vddd} 10.001u 0 20u 0 20.001u {vddd}
+rt3 code_src trim3 1k
+rt2 code_src trim2 1k
+rt1 code_src trim1 1k
+rt0 code_src trim0 1k
 
-* disc up at 10 us and down at 20 us; write 30 to 35 us, read 35 to 40 us, reset again at 40 us
-vmode mode_src 0 pwl 0 0 10u 0 10.001u {vddd} 20u {vddd} 20.001u 0
-rmode mode_src trim_mode 50
+* write 30 to 35 us, read 35 to 40 us, reset again at 40 us
 vwrite write_src 0 pwl 0 0 30u 0 30.001u {vddd} 35u {vddd} 35.001u 0
 rwrite write_src write 50
 vread read_src 0 pwl 0 0 35u 0 35.001u {vddd} 40u {vddd} 40.001u 0
@@ -29,7 +30,7 @@ rreset reset_src reset 50
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
-.include bias_start.inc
+.include operating_point.inc
 caout aout 0 2p
 cdisc disc 0 5f
 cpeak peak 0 5f
