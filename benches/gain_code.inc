@@ -1,8 +1,8 @@
-* static gain code, 4 unless the deck alters the bits
+* static gain code, 4 unless the deck alters the bits or the sources
 .param gain_bit2=1 gain_bit1=0 gain_bit0=0
-vgain2 gain2_src 0 {gain_bit2*vddd}
+vgain2 gain2_src 0 pwl 0 {gain_bit2*vddd} 1 {gain_bit2*vddd}
 rg2 gain2_src gain2 1k
-vgain1 gain1_src 0 {gain_bit1*vddd}
+vgain1 gain1_src 0 pwl 0 {gain_bit1*vddd} 1 {gain_bit1*vddd}
 rg1 gain1_src gain1 1k
-vgain0 gain0_src 0 {gain_bit0*vddd}
+vgain0 gain0_src 0 pwl 0 {gain_bit0*vddd} 1 {gain_bit0*vddd}
 rg0 gain0_src gain0 1k

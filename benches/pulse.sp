@@ -2,8 +2,9 @@
 
 .include board.inc
 
-* 100 mV (20 fC) at 2 us, 400 mV (80 fC) at 52 us, into 200 fF
-vtest test_src 0 pwl 0 1.0 2u 1.0 2.01u 0.9 52u 0.9 52.01u 0.5
+* 100 mV (20 fC) at 12 us, 400 mV (80 fC) at 62 us, into 200 fF. Each 10 ns edge has a corner
+* every 1 ns, so that the time steps resolve the current into Ctest, whose integral is the charge.
+vtest test_src 0 pwl 0 1.0 12u 1.0 12.001u 0.99 12.002u 0.98 12.003u 0.97 12.004u 0.96 12.005u 0.95 12.006u 0.94 12.007u 0.93 12.008u 0.92 12.009u 0.91 12.010u 0.90 62u 0.9 62.001u 0.86 62.002u 0.82 62.003u 0.78 62.004u 0.74 62.005u 0.70 62.006u 0.66 62.007u 0.62 62.008u 0.58 62.009u 0.54 62.010u 0.50
 rtest test_src test 50
 
 * peak detector phases as the sequencer gives them, trim code 8
@@ -13,11 +14,11 @@ rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
 rmode 0 trim_mode 1k
-vwrite write_src 0 pwl 0 0 2.3u 0 2.301u {vddd} 5u {vddd} 5.001u 0 52.3u 0 52.301u {vddd} 55u {vddd} 55.001u 0
+vwrite write_src 0 pwl 0 0 12.3u 0 12.301u {vddd} 15u {vddd} 15.001u 0 62.3u 0 62.301u {vddd} 65u {vddd} 65.001u 0
 rwrite write_src write 50
-vread read_src 0 pwl 0 0 5u 0 5.001u {vddd} 12u {vddd} 12.001u 0 55u 0 55.001u {vddd} 62u {vddd} 62.001u 0
+vread read_src 0 pwl 0 0 15u 0 15.001u {vddd} 22u {vddd} 22.001u 0 65u 0 65.001u {vddd} 72u {vddd} 72.001u 0
 rread read_src read 50
-vreset reset_src 0 pwl 0 {vddd} 2.2u {vddd} 2.201u 0 12.1u 0 12.101u {vddd} 52.2u {vddd} 52.201u 0 62.1u 0 62.101u {vddd}
+vreset reset_src 0 pwl 0 {vddd} 12.2u {vddd} 12.201u 0 22.1u 0 22.101u {vddd} 62.2u {vddd} 62.201u 0 72.1u 0 72.101u {vddd}
 rreset reset_src reset 50
 
 * gain code from a calibration event, see the control section
@@ -25,19 +26,19 @@ rreset reset_src reset 50
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
-.include bias_start.inc
+.include operating_point.inc
 caout aout 0 2p
 cdisc disc 0 5f
 cpeak peak 0 5f
 
-.tran 20n 102u
+.tran 20n 112u
 .control
 * Calibration: the 20 fC event at gain code 4, charge taken as the integral of the current into
 * Ctest, then the code nearest 20 mV/fC at about 3 % a step (a higher code lowers the gain).
-tran 20n 10u
-meas tran base4 avg v(xchan.vsh) from=1u to=2u
-meas tran peak4 max v(xchan.vsh) from=2u to=10u
-meas tran charge4 integ i(vtest) from=1.9u to=3u
+tran 20n 20u
+meas tran base4 avg v(xchan.vsh) from=11u to=12u
+meas tran peak4 max v(xchan.vsh) from=12u to=20u
+meas tran charge4 integ i(vtest) from=11.9u to=13u
 let gain_code4_mv_fc = (peak4 - base4)/(charge4*1e15)*1e3
 let code = 4 + floor((gain_code4_mv_fc/20 - 1)/0.03 + 0.5)
 if code > 7
@@ -49,34 +50,40 @@ end
 let bit2 = floor(code/4)
 let bit1 = floor(code/2) - 2*bit2
 let bit0 = code - 2*floor(code/2)
-alterparam gain_bit2 = $&bit2
-alterparam gain_bit1 = $&bit1
-alterparam gain_bit0 = $&bit0
+* The code is written at 0.2 us, after an operating point at code 4, as a register would be after
+* power-up; the events wait 12 us for the shaper to settle. At ss_cold the whole channel found no
+* operating point at code 0, with the charge amplifier extracted.
+let logic = @vlogic[dc]
+let level2 = bit2*logic
+let level1 = bit1*logic
+let level0 = bit0*logic
+alter @vgain2[pwl] = [ 0 $&logic 0.2u $&logic 0.21u $&level2 ]
+alter @vgain1[pwl] = [ 0 0 0.2u 0 0.21u $&level1 ]
+alter @vgain0[pwl] = [ 0 0 0.2u 0 0.21u $&level0 ]
 set calibration_gain = $&gain_code4_mv_fc
 set calibrated_code = $&code
 destroy all
-reset
 
 * events at the calibrated code
 run
-meas tran baseline avg v(xchan.vsh) from=1u to=2u
-meas tran small_peak max v(xchan.vsh) from=2u to=10u
-meas tran large_peak max v(xchan.vsh) from=52u to=60u
-meas tran tail_low min v(xchan.vsh) from=56u to=102u
-meas tran small_charge integ i(vtest) from=1.9u to=3u
-meas tran large_charge integ i(vtest) from=51.9u to=53u
-meas tran pz_rest avg v(xchan.pz) from=1u to=2u
-meas tran pz_high max v(xchan.pz) from=52u to=53u
-meas tran pz_low min v(xchan.pz) from=52u to=53u
-meas tran out_rest avg v(xchan.out) from=1u to=2u
-meas tran out_step find v(xchan.out) at=53u
+meas tran baseline avg v(xchan.vsh) from=11u to=12u
+meas tran small_peak max v(xchan.vsh) from=12u to=20u
+meas tran large_peak max v(xchan.vsh) from=62u to=70u
+meas tran tail_low min v(xchan.vsh) from=66u to=112u
+meas tran small_charge integ i(vtest) from=11.9u to=13u
+meas tran large_charge integ i(vtest) from=61.9u to=63u
+meas tran pz_rest avg v(xchan.pz) from=11u to=12u
+meas tran pz_high max v(xchan.pz) from=62u to=63u
+meas tran pz_low min v(xchan.pz) from=62u to=63u
+meas tran out_rest avg v(xchan.out) from=11u to=12u
+meas tran out_step find v(xchan.out) at=63u
 * peak time from the 99.9 % crossings on either side
 let small_level = baseline + 0.999*(small_peak - baseline)
 let large_level = baseline + 0.999*(large_peak - baseline)
-meas tran small_before when v(xchan.vsh)=$&small_level rise=1 from=2u to=10u
-meas tran small_after when v(xchan.vsh)=$&small_level fall=1 from=2u to=10u
-meas tran large_before when v(xchan.vsh)=$&large_level rise=1 from=52u to=60u
-meas tran large_after when v(xchan.vsh)=$&large_level fall=1 from=52u to=60u
+meas tran small_before when v(xchan.vsh)=$&small_level rise=1 from=12u to=20u
+meas tran small_after when v(xchan.vsh)=$&small_level fall=1 from=12u to=20u
+meas tran large_before when v(xchan.vsh)=$&large_level rise=1 from=62u to=70u
+meas tran large_after when v(xchan.vsh)=$&large_level fall=1 from=62u to=70u
 let large_read = (large_before + large_after)/2 + 5u
 meas tran large_held find v(aout) at=$&large_read
 let gain_mv_fc = (small_peak - baseline)/(small_charge*1e15)*1e3
@@ -85,7 +92,7 @@ let small_charge_fc = small_charge*1e15
 let large_charge_fc = large_charge*1e15
 let gain_code4_mv_fc = $calibration_gain
 let gain_code = $calibrated_code
-let peaking_us = ((small_before + small_after)/2 - 2.01u)*1e6
+let peaking_us = ((small_before + small_after)/2 - 12.01u)*1e6
 let undershoot = (baseline - tail_low)/(large_peak - baseline)*100
 let undershoot_pct = undershoot
 if undershoot < 0
