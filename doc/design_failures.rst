@@ -32,6 +32,44 @@ Operating point of the whole channel
    point. Fix: the channel bench sets rshunt to 1 TOhm, which stands for junction leakage and
    moves the 2 pF hold node by about 1 uV in 5 us.
 
+Operating point at the slow and hot corners
+   At ss_cold, ss_hot and ff_hot the whole channel's operating point failed in gmin and source
+   stepping, every node ended as NaN, and the transient's own operating point then stopped in the
+   bandgap's pnpMPA (R29). Two things had to change. From an all-zero start Newton did not find
+   the running state of the beta multiplier and the bandgap, whose start-up devices act only in
+   time, so the benches now give those cores a nodeset near their running state. In the channel
+   and search benches the logic drives every peak detector phase low at the operating point, and
+   hold and aout had only 1 TOhm to ground. A 100 MOhm switch now holds both to ground until
+   0.2 us. An operating point with the pulse bench's sources then converged at ss_cold, ss_hot and
+   ff_hot, which it did not before, and so did the channel bench's at ss_hot and ff_hot. The
+   startup bench has no nodeset and still shows the cell starting by itself.
+
+Kick bench without a toggle at the corners
+   The kick bench toggled disc by switching trim_mode at trim code 4, which puts the event
+   threshold just above the baseline and the trim-mode threshold just below it at tt only. At
+   ss_cold, ss_hot and ff_hot the baseline moves against the thresholds, disc stayed high in both
+   modes, and the bench printed no figure. Fix: in trim mode the bench switches the code between
+   15 and 0, which brackets the baseline wherever the trim reaches it. The figure now includes the
+   four code bits and the DAC switching with disc.
+
+Bandgap start-up left on at fast MOS and -40 C
+   The crossings run found the bandgap's start-up pMOS still carrying 1.09 uA after the supply
+   ramp at fast MOS, slow passives, 3.6 V and -40 C, with the amplifier's inputs 36.6 mV apart and
+   vbl at 0.46 V instead of 0.35 V; the locked ff_hot at -40 C showed the same more mildly (0.38 uA).
+   Its pull-down, 0.5/100 um with its gate on vdd, sank more than the leg copy that should lift
+   kickbg. Fix: the pull-down's gate is on the beta multiplier's nbias and it is 0.5/20 um, about
+   0.1 uA, well under a leg. The start-up device then carries under 0.1 nA at every corner run, and
+   the project row startup_release holds it to 10 nA at -40 and 85 C.
+
+Trimmed threshold high by a comparator's pulsed overdrive
+   Over the 20 trim samples at tt every trimmed threshold lay above 1 fC, from 1.00 to 1.24 fC with
+   a mean of 1.13 fC. The search's waveform of the worst sample showed it deciding correctly on a
+   settled baseline, the comparator tripping with vsh 0.3 mV below vthr. At a gain of 18.97 mV/fC
+   the static design gives a mean of 1.055 fC, so a 1 fC pulse needs about 1.3 mV more at vsh than
+   the static decision. Fix: I1fC is 8.5 units instead of 9, which takes 1.25 mV off the event
+   threshold and leaves the trim-mode threshold as it was. The gain shortfall of the first shaper
+   and the spread of one LSB remain.
+
 Charge amplifier sink noise
    The 540 uA sink at the cascode node was a 54:1 mirror of the bias current behind an RC filter,
    which put 54 times the bias cell's current noise on the drain of M1 (ENC 1455 e). Fix: the sink

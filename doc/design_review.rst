@@ -85,8 +85,8 @@ test that is not built yet; such items stand in the pending list.
      - The baseline moves 3.7 fC per nA of leakage, and gain per absolute charge follows the MIM
        corner.
      - noted
-     - Both are stated in the datasheet. A baseline holder is a later mode.
-     - The leakage sweep make target is to come.
+     - Both are stated in the README. A baseline holder is a later mode.
+     - ``make leakage-sweep``, 0 to 2 nA at every corner: 74.8 mV per nA at tt (the leakage page).
    * - R13
      - A disc toggle changed the vdd current by 10 uA, which the input pMOS with its source on vdd
        turned into 0.6 fC at the input, and the search decided on the 2 us tail.
@@ -176,14 +176,17 @@ test that is not built yet; such items stand in the pending list.
    * - R28
      - The trim covers 0.27 nA of leakage either side of 1 nA.
      - noted
-     - Stated in the datasheet.
-     - The leakage sweep make target is to come.
+     - Stated in the README with the sweep's figures.
+     - ``make leakage-sweep``: 0.70 to 1.23 nA at tt, and none at ff_hot, where the first
+       shaper's hot baseline lies above the trim's reach at every leakage.
    * - R29
      - The bandgap's pnpMPA stopped two of 30 transients with "timestep too small".
      - medium
-     - Not traced yet. The stability bench found the bandgap loop at 14 degrees of phase margin,
-       which is now mended (see the design failures); whether that was the cause is not shown.
-     - Every CI transient completes. The crossings run is to come.
+     - The whole channel's operating point ended in NaN at the slow and hot corners. The benches
+       give the bias cores a nodeset near their running state, and hold and aout a start switch
+       instead of 1 TOhm (see the design failures).
+     - Every CI transient completes at every corner. The startup bench, without the nodeset,
+       shows the cores starting by themselves.
    * - Case 1
      - The hold capacitor floated while the channel waited for an event.
      - high
