@@ -3,8 +3,9 @@
 A 20 fC event at gain code 4 gives the gain per injected charge, and the gain code nearest 20 mV/fC
 is used from then on. The search runs in d_cosim from the operating point. The thresholds are then
 found with the code held by static sources, for the trimmed code and for code 8, and each is given
-as the charge that entered through Ctest at the step found. Every deck has its devices in the same
-order, so that all draw the same mismatch sample."""
+as the charge that entered through Ctest at the step found. The runs of one code differ only after
+the step at 1 us, so each resumes from a snapshot taken at 0.9 us, after a single operating point.
+Every deck has its devices in the same order, so that all draw the same mismatch sample."""
 
 import os
 import re
@@ -104,39 +105,71 @@ echo "searched_code $&code"
 """
 
 
-def threshold_deck(codes):
-    """Static code, event mode, peak detector in reset; bisection on the test charge for each code."""
-    lines = [".param qfc=0 c3=1 c2=0 c1=0 c0=0",
-             f"vtest test_src 0 pwl 0 1.0 1u 1.0 1.01u {{1.0 - qfc*{FEMTOCOULOMB_STEP}}}",
-             *STATIC_LOGIC, ".tran 20n 4u", ".control"]
-    for code in codes:
-        lines += [*(f"alterparam c{bit} = {code >> bit & 1}" for bit in range(4)),
-                  "set low = 0", "set high = 2.5", f"repeat {BISECTION_STEPS}",
-                  "  let middle = ($low + $high)/2", '  set probe = "$&middle"',
-                  "  alterparam qfc = $probe", "  reset", "  run",
-                  "  meas tran disc_max max v(disc) from=1u to=4u",
-                  f"  if disc_max gt {LOGIC_HALF}", '    set high = "$probe"', "  else", '    set low = "$probe"', "  end",
-                  "  destroy all", "end",
-                  "let found = ($low + $high)/2", '  set probe = "$&found"',
-                  "alterparam qfc = $probe", "reset", "run",
-                  "meas tran injected integ i(vtest) from=0.95u to=2u",
-                  "let found_charge = injected*1e15",
-                  f'echo "threshold {code} $&found_charge"', "destroy all"]
-    return "\n".join(lines + [".endc", ".end"])
+def threshold_circuit(code):
+    """Static code, event mode, peak detector in reset, no step yet."""
+    bits = " ".join(f"c{bit}={code >> bit & 1}" for bit in (3, 2, 1, 0))
+    return "\n".join([f".param qfc=0 {bits}",
+                      f"vtest test_src 0 pwl 0 1.0 1u 1.0 1.01u {{1.0 - qfc*{FEMTOCOULOMB_STEP}}}",
+                      *STATIC_LOGIC, ".tran 20n 4u", ".end"])
 
 
-def simulate(name, body, gain_code):
+def threshold(code, gain_code):
+    """Charge at the threshold of one code, by bisection on the test step."""
+    circuit = write_deck(f"threshold{code}", threshold_circuit(code), gain_code).name
+    snapshot = f"threshold{code}.snapshot"
+    # ngspice reports the stop as "Too many iterations without convergence"; the resumed runs match
+    # uninterrupted ones.
+    run(script(f"threshold{code}_snapshot", [f"source {circuit}", "stop when time > 0.9u", "run", f"snsave {snapshot}"]))
+
+    def step(name, charge):
+        text = run(script(f"threshold{code}_{name}", [
+            f"snload {circuit} {snapshot}",
+            f"alter @vtest[pwl] = [ 0 1.0 1u 1.0 1.01u {1.0 - charge*FEMTOCOULOMB_STEP!r} ]", "resume",
+            "meas tran disc_max max v(disc) from=1u to=4u",
+            "meas tran injected integ i(vtest) from=0.95u to=2u",
+            'echo "measured disc_max $&disc_max"', 'echo "measured injected $&injected"']))
+        measured = dict(re.findall(r"(?m)^measured\s+(\w+)\s+(\S+)", text))
+        if set(measured) != {"disc_max", "injected"}:
+            sys.exit(f"the threshold run {name} of code {code} printed no figures")
+        return float(measured["disc_max"]), float(measured["injected"])
+
+    low, high = 0.0, 2.5
+    for index in range(1, BISECTION_STEPS + 1):
+        middle = (low + high) / 2
+        if step(f"bisection{index}", middle)[0] > LOGIC_HALF:
+            high = middle
+        else:
+            low = middle
+    return step("found", (low + high) / 2)[1] * 1e15
+
+
+def write_deck(name, body, gain_code):
     deck = RUN / f"{name}.sp"
     bits = " ".join(f"gain_bit{bit}={gain_code >> bit & 1}" for bit in range(3))
     deck.write_text(f"* trim {name}\n.include {HEADER}\n.include {NETLIST}\n.include {STANDARD_CELLS}\n"
                     f".param {bits}\n{CHANNEL}\n{body}\n")
-    log = RUN / f"{name}.log"
+    return deck
+
+
+def script(name, commands):
+    """A control script with no circuit of its own."""
+    deck = RUN / f"{name}.sp"
+    deck.write_text("\n".join(["*ng_script", ".control", *commands, "quit", ".endc", ""]))
+    return deck
+
+
+def run(deck):
+    log = deck.with_suffix(".log")
     with log.open("w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, stdout=out, stderr=subprocess.STDOUT, timeout=1500)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
         sys.exit(f"ngspice failed in {log}")
     return text
+
+
+def simulate(name, body, gain_code):
+    return run(write_deck(name, body, gain_code))
 
 
 def main():
@@ -152,10 +185,7 @@ def main():
     if not found:
         sys.exit("the search printed no code")
     code = int(round(float(found[1])))
-    text = simulate("threshold", threshold_deck([code, 8]), gain_code)
-    thresholds = {int(a): float(b) for a, b in re.findall(r"(?m)^threshold\s+(\d+)\s+(\S+)", text)}
-    if set(thresholds) != {code, 8}:
-        sys.exit("the bisection printed no threshold")
+    thresholds = {each: threshold(each, gain_code) for each in {code, 8}}
     print(f"gain_code4_mv_fc = {gain_code4:.3f}")
     print(f"gain_code = {gain_code}")
     print(f"trim_code = {code}")
