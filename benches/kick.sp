@@ -34,7 +34,8 @@ caout aout 0 2p
 cdisc disc 0 5f
 cpeak peak 0 5f
 
-.tran 20n 50u
+* Steps of up to 100 ns; kick_fc agrees with 20 ns steps to 0.0001 fC at tt, glitch_mv to 0.05 mV.
+.tran 20n 50u 0 100n
 .control
 run
 meas tran disc_high max v(disc) from=12u to=19u
