@@ -24,6 +24,12 @@ LOGIC_HALF = 0.55
 
 GAIN_STEP = 0.03                    # gain change per gain code step, a higher code lowers the gain
 
+
+def test_edge(step):
+    """PWL points of a falling test step at 1 us. The 10 ns edge has a corner every 1 ns, so that
+    the time steps resolve the current into Ctest, whose integral is the charge."""
+    return " ".join(["0 1.0 1u 1.0", *(f"{1 + 0.001 * k:.3f}u {1.0 - step * k / 10!r}" for k in range(1, 11))])
+
 CHANNEL = f"""
 .include {ROOT / 'benches/board.inc'}
 rtest test_src test 50
@@ -52,7 +58,7 @@ STATIC_LOGIC = [*(f"vbit{bit} trim{bit}_l 0 {{c{bit}*vddd}}" for bit in range(4)
 
 CALIBRATION = "\n".join([
     ".param c3=1 c2=0 c1=0 c0=0",
-    f"vtest test_src 0 pwl 0 1.0 1u 1.0 1.01u {{1.0 - 20*{FEMTOCOULOMB_STEP}}}",
+    f"vtest test_src 0 pwl {test_edge(20 * FEMTOCOULOMB_STEP)}",
     *STATIC_LOGIC,
     ".tran 20n 6u", ".control", "run",
     "meas tran base avg v(xchan.vsh) from=0.5u to=1u",
@@ -108,8 +114,8 @@ echo "searched_code $&code"
 def threshold_circuit(code):
     """Static code, event mode, peak detector in reset, no step yet."""
     bits = " ".join(f"c{bit}={code >> bit & 1}" for bit in (3, 2, 1, 0))
-    return "\n".join([f".param qfc=0 {bits}",
-                      f"vtest test_src 0 pwl 0 1.0 1u 1.0 1.01u {{1.0 - qfc*{FEMTOCOULOMB_STEP}}}",
+    return "\n".join([f".param {bits}",
+                      f"vtest test_src 0 pwl {test_edge(0.0)}",
                       *STATIC_LOGIC, ".tran 20n 4u", ".end"])
 
 
@@ -124,7 +130,7 @@ def threshold(code, gain_code):
     def step(name, charge):
         text = run(script(f"threshold{code}_{name}", [
             f"snload {circuit} {snapshot}",
-            f"alter @vtest[pwl] = [ 0 1.0 1u 1.0 1.01u {1.0 - charge*FEMTOCOULOMB_STEP!r} ]", "resume",
+            f"alter @vtest[pwl] = [ {test_edge(charge * FEMTOCOULOMB_STEP)} ]", "resume",
             "meas tran disc_max max v(disc) from=1u to=4u",
             "meas tran injected integ i(vtest) from=0.95u to=2u",
             'echo "measured disc_max $&disc_max"', 'echo "measured injected $&injected"']))

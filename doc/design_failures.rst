@@ -70,6 +70,19 @@ Trimmed threshold high by a comparator's pulsed overdrive
    threshold and leaves the trim-mode threshold as it was. The gain shortfall of the first shaper
    and the spread of one LSB remain.
 
+Shaper stage 1 out of saturation hot, a resizing tried
+   The crossings run showed shaper stage 1's input pair out of saturation at the fast, hot corners
+   (margin -0.12 V at ff_hot, -0.11 V at fast MOS, 85 C and 3.0 V): its input sits at vref_in, about
+   vdd less 0.53 V there, while its drains sit one load Vsg below vdd. The stage's loop gain at
+   10 Hz falls to 39, pz stands 16 mV below vref_in, and the baseline lifts by about 80 mV, beyond
+   the trim's reach. A resizing with longer input devices (40/15 um, a larger Vgs) and loads and
+   output devices twice as wide (a lower Vsg) gave 72 degrees of stage 1 margin and a loop gain of
+   4800 at ff_hot in the stability bench, but the headroom bench then found no operating point at
+   ss_cold, ff_hot and fast MOS at 85 C and 3.0 V (singular matrices at rppd pieces of the shaper
+   and the charge amplifier, every stepping mode failing), where the unchanged shaper converged at
+   ss_cold. The resizing is not taken in; the hot rows stay open. This is the third attempt on the
+   hot gain after the two on Mc and the folded-cascode shaper.
+
 Charge amplifier sink noise
    The 540 uA sink at the cascode node was a 54:1 mirror of the bias current behind an RC filter,
    which put 54 times the bias cell's current noise on the drain of M1 (ENC 1455 e). Fix: the sink
