@@ -80,8 +80,8 @@ Shaper stage 1 out of saturation hot, a resizing tried
    4800 at ff_hot in the stability bench, but the headroom bench then found no operating point at
    ss_cold, ff_hot and fast MOS at 85 C and 3.0 V (singular matrices at rppd pieces of the shaper
    and the charge amplifier, every stepping mode failing), where the unchanged shaper converged at
-   ss_cold. The resizing is not taken in; the hot rows stay open. This is the third attempt on the
-   hot gain after the two on Mc and the folded-cascode shaper.
+   ss_cold. The resizing is not taken in, and the hot rows stay open. It is the third recorded attempt on
+   them, after the two on Mc's headroom and the folded-cascode shaper.
 
 Charge amplifier sink noise
    The 540 uA sink at the cascode node was a 54:1 mirror of the bias current behind an RC filter,
