@@ -51,8 +51,8 @@ let bit2 = floor(code/4)
 let bit1 = floor(code/2) - 2*bit2
 let bit0 = code - 2*floor(code/2)
 * The code is written at 0.2 us, after an operating point at code 4, as a register would be after
-* power-up; the events wait 12 us for the shaper to settle. At ss_cold the whole channel found no
-* operating point at code 0, with the charge amplifier extracted.
+* power-up, and the events wait 12 us for the shaper to settle. With the folded-cascode shaper's
+* gain trim the whole channel found no operating point at code 0 and ss_cold.
 let logic = @vlogic[dc]
 let level2 = bit2*logic
 let level1 = bit1*logic
