@@ -92,19 +92,29 @@ minutes.
 
 Known limitations of this version:
 
-- The whole channel's operating point fails at the slow corners with some combinations of blocks (gmin and
-  source stepping fail, then the bandgap's pnpMPA stops the transient), so the function row has no figure
-  there. The cause is not traced.
-- The shaper is the first channel's: its stage 1 loses gain hot, which costs gain, nonlinearity and range at
-  ss_hot and ff_hot and lifts the hot baseline. A folded-cascode shaper with a gain trim is built on the
-  branch shaper-folded-cascode but is not in the channel (see the design failures).
+- The whole channel's operating point is fragile with the charge amplifier extracted. The benches give the
+  bias cores a nodeset near their running state and hold hold and aout to ground with a switch that opens at
+  0.2 us (benches/operating_point.inc, benches/channel.sp). With these every CI bench found its operating
+  point; with the folded-cascode shaper, or with a resized stage 1 of this shaper, ngspice found none at some
+  corners (see the design failures).
+- The shaper is the first channel's. Its stage 1 input pair leaves saturation at the fast, hot corners, which
+  costs gain, nonlinearity and range there and lifts the hot baseline above the trim's reach, so the search
+  ends at code 15 at ss_hot and ff_hot. A folded-cascode shaper with a gain trim is built on the branch
+  shaper-folded-cascode but is not in the channel.
+- The gain code pins have no effect on this shaper.
 - ENC is over 380 e at the hot corners. After M1, Mf and the leakage, the largest terms are the shaper's own
   bias mirror and its stage 2 resistors.
 - M1 runs at 430 to 650 uA over the corners (bandgap current over rppd, which moves 10 % with the resistor
   corner), against the plan's 600 uA within 10 %.
 - Mc leaves saturation at the 80 fC peak at ff_hot.
-- The held amplitude sits 10 to 16 mV above the shaped peak at tt, against the 3 mV goal.
-- The baseline moves by 3.7 fC for each nA of leakage (a DC-coupled shaper without a baseline holder).
+- The held amplitude sits about 6 to 65 mV above the shaped peak, most at ff_hot, against the 3 mV goal. It is
+  not traced yet: at ff_hot the hold node's leakage in read is 17 pA and the read buffer's offset under 6 mV,
+  so the excess comes from the write phase.
+- The baseline at vsh moves by 74.8 mV for each nA of strip leakage at tt, and the threshold trim covers
+  0.70 to 1.23 nA at tt and no leakage at ff_hot (doc/leakage.rst, from `make leakage-sweep`).
+- The benches take charge as the integral of the current out of the test source. The extracted test track
+  has about 10 fF to the rails beside Ctest's 200 fF, so about 5 % of that charge never reaches the
+  input, and the gain per charge at the input is about 5 % above the printed figures.
 - The co-simulated logic is not in the power figure (the level shifters' 1.2 V supply is).
 
 ## Getting started
@@ -122,8 +132,10 @@ and one runs the tests:
 `make signoff` runs every configuration in `signoff/` at every corner. `.ci/run` does all of this from a
 clean clone, installing the Python packages of `requirements.txt` and the Debian packages it needs.
 It also needs KLayout (for the layout), which the machine image provides like ngspice and Icarus.
-`make undershoot-mismatch` runs the pulse bench over 20 mismatch samples at ss_cold, outside CI.
-`make leakage-sweep` records the baseline against strip leakage from 0 to 2 nA at every corner, outside CI.
+Three targets run outside CI and their results are recorded in doc/: `make undershoot-mismatch` runs the
+pulse bench over 20 mismatch samples at ss_cold, `make leakage-sweep` the baseline against strip leakage
+from 0 to 2 nA at every corner, and `make crossings` each block's shortest bench at four crossed corners
+(benches/crossings.toml).
 
 ## Sign-off
 
@@ -142,7 +154,7 @@ with its best figure and reason.
 | rtl/, tb/ | the trim search and event sequencer in SystemVerilog, its d_cosim wrapper, and its Icarus bench |
 | model/ | measurement code (nonlinearity, linear range, noise by device) |
 | tests/ | pytest, with its own inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, the crossings run and the leakage sweep |
 
 The charge amplifier is drawn (doc/csa_layout.png, 587 by 454 um) and every channel bench simulates its
 extracted netlist. Its input pMOS is four groups of 15 fingers with the replica finger in the middle, and
@@ -159,7 +171,7 @@ Every MOS carries its junction areas and perimeters for 0.5 um source and drain 
 The channel bench runs the logic in ngspice's d_cosim under Icarus (`make cosim` builds it from source).
 The logic's outputs reach the level shifters through the kit's sg13g2_buf_1 cells. Because the logic drives 0
 on every output at the operating point, which leaves the hold capacitor and aout without a DC path, that
-bench and the trim bench put 1 TOhm from each to ground.
+bench and the trim bench hold each to ground through 100 MOhm until 0.2 us.
 
 Every bench feeds vdd, vdd_in and vddd through their own 2 Ohm pads and returns vss through 1 Ohm
 (benches/board.inc), and takes the test charge as the integral of the current into Ctest. The pulse and trim
