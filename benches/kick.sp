@@ -35,8 +35,9 @@ caout aout 0 2p
 cdisc disc 0 5f
 cpeak peak 0 5f
 
-* Steps of up to 100 ns; kick_fc agrees with 20 ns steps to 0.0001 fC at tt, glitch_mv to 0.05 mV.
-.tran 20n 50u 0 100n
+* Steps of up to 20 ns: with 100 ns the kick bench stopped with "timestep too small" in the
+* bandgap's pnpMPA at slow MOS and -40 C.
+.tran 20n 50u
 .control
 run
 meas tran disc_high max v(disc) from=12u to=19u

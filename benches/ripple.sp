@@ -37,8 +37,9 @@ caout aout 0 2p
 cdisc disc 0 5f
 cpeak peak 0 5f
 
-* Steps of up to 100 ns, 100 a ripple period; the figures agree with 20 ns steps to 0.0001 fC at tt.
-.tran 20n 60u 0 100n
+* Steps of up to 20 ns: with 100 ns the kick bench stopped with "timestep too small" in the
+* bandgap's pnpMPA at slow MOS and -40 C.
+.tran 20n 60u
 .control
 * The sine starts at 0 s; 30 us lets the shaper's response settle before the amplitude is read.
 foreach on_vdd 1 0
