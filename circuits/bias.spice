@@ -64,8 +64,8 @@ XMBD pgap pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
 
 * bandgap start-up
 XMS4 bgo kickbg vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u        ; lifts the amplifier output while kickbg is low
-XMS5 kickbg pgap vdd vdd sg13_hv_pmos w=32u l=4u ng=4 as=12p ad=10p ps=45u pd=36u        ; four copies of a leg, raise kickbg once the core runs
-XMS6 kickbg vdd vss vss sg13_hv_nmos w=0.5u l=100u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; weak pull-down, below the four leg copies at every corner
+XMS5 kickbg pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u          ; copy of a leg, raises kickbg once the core runs
+XMS6 kickbg nbias vss vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.25p ad=0.25p ps=2u pd=2u    ; pull-down of about 0.1 uA from the core, well under a leg
 
 * reference currents, sinks
 XMPR nref pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u

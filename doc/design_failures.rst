@@ -57,12 +57,13 @@ Bandgap start-up left on at fast MOS and -40 C
    ramp at fast MOS, slow passives, 3.6 V and -40 C, with the amplifier's inputs 36.6 mV apart and
    vbl at 0.46 V instead of 0.35 V; the locked ff_hot at -40 C showed the same more mildly (0.38 uA).
    Its pull-down, 0.5/100 um with its gate on vdd, sank more than the leg copy that should lift
-   kickbg. A first fix put the pull-down's gate on the beta multiplier's nbias (0.5/20 um), which let
-   the start-up device go, but left kickbg floating in the cores' zero-current state, and the
-   stability bench's operating point then failed at slow MOS with fast passives. Fix: the
-   pull-down is as before, and the copy that lifts kickbg is four legs wide. The start-up device
-   then carries under 0.01 nA after the ramp at every corner run, and the project row
-   startup_release holds it to 10 nA at -40 and 85 C.
+   kickbg. Fix: the pull-down's gate is on the beta multiplier's nbias and it is 0.5/20 um, about
+   0.1 uA, well under a leg. The start-up device then carries under 0.01 nA after the ramp at every
+   locked corner, and the project row startup_release holds it to 10 nA at -40 and 85 C. The fix
+   leaves kickbg floating in the cores' zero-current state, and the crossings run found no
+   operating point for the stability bench at slow MOS with fast passives. A variant with the
+   pull-down as before and a lift four legs wide converged there and let the start-up device go
+   at fast MOS with slow passives, but it came after the last whole CI run and is not taken in.
 
 Trimmed threshold high by a comparator's pulsed overdrive
    Over the 20 trim samples at tt every trimmed threshold lay above 1 fC, from 1.00 to 1.24 fC with
