@@ -45,18 +45,18 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/csa.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
-# recorded run outside CI, result in doc/design_failures.rst or the datasheet when made
+# recorded run outside CI, result in the undershoot page
 undershoot-mismatch: setup cosim layout
 	signoff sim signoff/channel.toml pulse --corner ss_cold --samples 20 --out build/undershoot_mismatch
 
-# baseline against strip leakage at each corner, a recorded run outside CI, result in doc/leakage.rst
+# baseline against strip leakage at each corner, a recorded run outside CI, result in the leakage page
 leakage-sweep: layout
 	status=0; for corner in tt ss_cold ss_hot ff_hot; do \
 	signoff sim benches/leakage.toml leakage --corner $$corner --out build/leakage/$$corner || status=1; \
 	done; exit $$status
 
 # crossed corners of benches/crossings.toml, each block's shortest bench, run once outside CI;
-# two simulations at a time, result in doc/crossings.rst
+# two simulations at a time, result in the crossings page
 CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_mos_fast_passives fast_mos_slow_passives
 CROSSING_BENCHES := loop stability startup kick headroom release
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).txt))

@@ -59,7 +59,7 @@ test that is not built yet; such items stand in the pending list.
      - Mpz against Mf mismatch and the tau corners were not budgeted for undershoot.
      - medium
      - Mf of 100 um2, Mpz as ten repeated instances, a 20-sample undershoot run at ss_cold.
-     - The make target for the 20-sample run is to come.
+     - ``make undershoot-mismatch``, recorded in the undershoot page.
    * - R8
      - A naive trim bench would cost 12 CPU-hours.
      - medium

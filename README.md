@@ -54,41 +54,41 @@ because ngspice's devices are silent in a transient.
 
 ## Results
 
-All figures below come from the run of `signoff run signoff/channel.toml` that `.ci/run` made on a clean
-clone of this tree, with the charge amplifier extracted from its layout and every other block on its
-schematic (estimated wire loads and junction areas). It ended SIGNOFF OPEN, and `signoff run
-signoff/csa.toml` ended SIGNOFF PASS. The corners are the locked ones: tt (3.3 V, 27 C), ss_cold (3.0 V,
--40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Charge is the integral of the current into Ctest.
+The figures below come from `signoff run signoff/channel.toml`, run by `.ci/run` on a clean clone of this
+tree, with the charge amplifier extracted from its layout and every other block on its schematic
+(estimated wire loads and junction areas). The corners are the locked ones: tt (3.3 V, 27 C), ss_cold
+(3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Charge is the integral of the current out of
+the test source into Ctest.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt: trims, shapes, fires at 1 fC, holds the peak | pass | pass | | | | met |
-| function, every corner | pass | pass | not finished in 30 min | no operating point | no operating point | pending |
-| ENC at 30 pF (estimate from .noise, extracted charge amplifier) | at most 380 e | 357.7 | 337.2 | 410.3 | 424.4 | pending |
-| Gain at the shaper output, per injected charge | 18 to 22 mV/fC | 18.98 | no operating point | 17.02 | 16.06 | pending |
-| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.126 | | 1.085 | 1.498 | pending |
-| Linear range above baseline | at least 1.6 V | 1.599 | | 0.400 | 0 | pending |
-| Undershoot after 80 fC | at most 1 % | 0.004 | no operating point | 0 | 0 | pending |
-| Charge amplifier loop phase margin, 30 pF, extracted | at least 55 deg | 76.0 | 74.5 | 76.8 | 73.5 | met |
-| The same on the block alone (signoff/csa.toml) | at least 55 deg | see its run | | | | met |
-| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.2415, 8 of 20 over | | | | pending |
-| Supply power, quiescent | at most 6 mW | 3.44 | | | | met |
-| Disc or peak detector phase, charge on the input (project row) | at most 0.02 fC | 0.0097 | disc did not toggle | disc did not toggle | disc did not toggle | pending |
-| 1 mV of 100 kHz on vdd, charge on the input (project row) | at most 0.05 fC | 0.049 | | 0.065 | 0.203 | pending |
-| 1 mV of 100 kHz on vdd_in, charge on the input (project row) | at most 0.05 fC | 0.42 | | 0.43 | 0.43 | pending |
-| Peaking time (printed) | 2.0 us within 5 % at tt | 2.28 | | 2.81 | 2.10 | not met |
-| Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.1 | | 10.9 | 64.7 | missed |
+| Whole channel: trims, shapes, fires at 1 fC, holds the peak | pass | pass | not finished | search ends at code 15 | search ends at code 15 | pending |
+| ENC at 30 pF (estimate from .noise) | at most 380 e | 357.7 | 337.2 | 410.3 | 424.4 | pending |
+| Gain at the shaper output | 18 to 22 mV/fC | 18.36 | 16.70 | 16.53 | 15.49 | pending |
+| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.098 | not finished | 0.377 | 1.768 | pending |
+| Linear range above baseline | at least 1.6 V | 1.993 | not finished | 1.959 | 0 | pending |
+| Undershoot after 80 fC | at most 1 % | 0.0044 | 0.0067 | 0 | 0 | met |
+| Charge amplifier loop phase margin, 30 pF | at least 55 deg | 76.0 | 74.5 | 76.8 | 73.5 | met |
+| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.1244, 1 of 20 over | | | | pending |
+| Threshold error before trim (printed) | | worst 0.887 | | | | |
+| Supply power, quiescent | at most 6 mW | 3.43 | | | | met |
+| Phase margin of every other loop | at least 45 deg | 61.9 | 63.4 | 62.2 | 60.4 | met |
+| Core current after a slow supply ramp, -40 and 85 C | at least 1 uA | 2.40 | 2.16 | 2.16 | 2.69 | met |
+| Bandgap start-up current after the ramp (project row) | at most 10 nA | 0.0012 | 0.0005 | 0.0005 | 0.0032 | met |
+| Charge from a disc toggle or a peak detector phase (project row) | at most 0.02 fC | 0.0138 | 0.0130 | disc never toggles | disc never toggles | pending |
+| 1 mV of 100 kHz on vdd (project row) | at most 0.05 fC | 0.0488 | 0.0448 | 0.0646 | 0.2030 | pending |
+| 1 mV of 100 kHz on vdd_in (project row) | at most 0.05 fC | 0.423 | 0.417 | 0.426 | 0.427 | pending |
+| Peaking time (printed) | 2.0 us within 5 % at tt | 2.28 | 2.72 | 2.81 | 2.10 | not met |
+| Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.1 | 6.3 | 10.9 | 64.7 | missed |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | met |
 | Model rows, flow rows | | not built | | | | pending |
 
-Empty cells were not read from that run before this table was written; `signoff/pending` holds the rows
-that were open when it was committed. The power figure was read from a run of the power bench at tt on
-this tree before the last bench changes (3.44 mW); the CI run gave 3.44 mW too.
+`signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS (DRC, LVS and its
+loop phase margin after extraction). Of the planted faults, the compensation capacitor at a tenth of its area
+is caught by the phase margin row; the missing Mpz copy raises undershoot to 1.61 % at tt and ss_cold and
+1.19 % at ff_hot, but the patched copy finds no operating point at ss_hot, so it is listed as not counted.
 
-The CI run that made the table started at about the end of this work, on 8 cores; its channel
-configuration took 51 minutes on 8 cores, against the 30 minutes aimed at: the channel bench at ss_cold
-ran into its time-out, and each of the 20 trim samples on the extracted charge amplifier takes about 10
-minutes.
+CI_TIME_SENTENCE
 
 Known limitations of this version:
 
@@ -111,7 +111,7 @@ Known limitations of this version:
   not traced yet: at ff_hot the hold node's leakage in read is 17 pA and the read buffer's offset under 6 mV,
   so the excess comes from the write phase.
 - The baseline at vsh moves by 74.8 mV for each nA of strip leakage at tt, and the threshold trim covers
-  0.70 to 1.23 nA at tt and no leakage at ff_hot (doc/leakage.rst, from `make leakage-sweep`).
+  0.70 to 1.23 nA at tt and no leakage at ff_hot (the leakage page, from `make leakage-sweep`).
 - The benches take charge as the integral of the current out of the test source. The extracted test track
   has about 10 fF to the rails beside Ctest's 200 fF, so about 5 % of that charge never reaches the
   input, and the gain per charge at the input is about 5 % above the printed figures.
