@@ -88,7 +88,10 @@ loop phase margin after extraction). Of the planted faults, the compensation cap
 is caught by the phase margin row; the missing Mpz copy raises undershoot to 1.61 % at tt and ss_cold and
 1.19 % at ff_hot, but the patched copy finds no operating point at ss_hot, so it is listed as not counted.
 
-CI_TIME_SENTENCE
+The last `.ci/run` on a clean clone took 65 minutes on 8 cores, against the 30 minutes aimed at. Its channel
+configuration took 52 minutes and its two planted faults 12. At ss_cold the channel and linearity runs did not
+finish within their time-out (20 minutes in that run; this tree is back to the default of 30, which the run
+before it also hit), and each of the 20 trim samples took 7 to 12 minutes (9 on average).
 
 Known limitations of this version:
 
