@@ -111,8 +111,8 @@ Known limitations of this version:
   corner), against the plan's 600 uA within 10 %.
 - Mc leaves saturation at the 80 fC peak at ff_hot.
 - The held amplitude sits about 6 to 65 mV above the shaped peak, most at ff_hot, against the 3 mV goal. It is
-  not traced yet: at ff_hot the hold node's leakage in read is 17 pA and the read buffer's offset under 6 mV,
-  so the excess comes from the write phase.
+  not traced yet. In a scratch run at ff_hot with the hold node held at fixed levels, its leakage in read
+  was 17 pA and the read buffer's offset under 6 mV, which points at the write phase.
 - The baseline at vsh moves by 74.8 mV for each nA of strip leakage at tt, and the threshold trim covers
   0.70 to 1.23 nA at tt and no leakage at ff_hot (the leakage page, from `make leakage-sweep`).
 - The benches take charge as the integral of the current out of the test source. The extracted test track
@@ -157,7 +157,7 @@ with its best figure and reason.
 | rtl/, tb/ | the trim search and event sequencer in SystemVerilog, its d_cosim wrapper, and its Icarus bench |
 | model/ | measurement code (nonlinearity, linear range, noise by device) |
 | tests/ | pytest, with its own inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review table, design failures, the crossings run and the leakage sweep |
+| doc/ | design review table, design failures, the crossings run, the leakage sweep and the undershoot run over mismatch |
 
 The charge amplifier is drawn (doc/csa_layout.png, 587 by 454 um) and every channel bench simulates its
 extracted netlist. Its input pMOS is four groups of 15 fingers with the replica finger in the middle, and
