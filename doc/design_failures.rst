@@ -208,7 +208,10 @@ Folded-cascode shaper not taken in
    branch shaper-folded-cascode and is not in the channel: with it, the whole channel's operating
    point fails at ss_cold and ss_hot (gmin and source stepping fail, then the bandgap's pnpMPA
    stops the transient operating point, as in R29), and with gmin at 1e-11 S it fails at the same
-   corners. Its own findings follow. Trimming Csh1 alone cannot set the gain, because with Rsh1
+   corners. With the bias cores' nodeset it converged at ss_hot and ff_hot (gain 19.2 and
+   20.1 mV/fC after calibration, peaking 2.01 us at tt), but at ss_cold it still found none, at
+   code 0 and at code 4, with nodesets on its own stages, rshunt at 10 and 100 TOhm, KLU, or every
+   node set from the ss_hot solution. Its own findings follow. Trimming Csh1 alone cannot set the gain, because with Rsh1
    and the stage 2 gain fixed the gain times the peaking time is set by the pulse shape, so the
    trim moves stage 2's C1 and C2 against each other. Single 0.5 um pieces in the divider and R1
    gave 4.3 of 6.9 mV rms of baseline spread, so those resistors are wider pieces of one geometry.
@@ -217,11 +220,23 @@ Folded-cascode shaper not taken in
 
 Charge integration step
    With the benches' 20 ns maximum step, integrating the current into Ctest over its 10 ns edge
-   errs by 1 to 2 %, not monotonically in charge, which alone makes the shaper look 1 % nonlinear
-   and biases the gain calibration. With a 2 ns maximum step the shaped nonlinearity is 0.1 % at
-   tt on the folded-cascode shaper. Not applied yet: the finer step over the whole linearity run
-   costs several times its CPU time, and the integration window should be stepped finely on its
-   own instead.
+   read the charge about 4 % low and by 1 to 2 % unevenly from one charge to the next, which alone
+   made the shaper look 1 % nonlinear and failed range at tt. Fix: every test edge in the pulse,
+   linearity and trim benches has a corner every 1 ns, so the time steps resolve it. The linearity
+   run at tt then read the injected charge in a constant ratio to the step to 0.02 %, shaped
+   nonlinearity 0.019 % and range 1.993 V (clean-clone CI run).
+
+Kick and ripple benches on 100 ns steps
+   Steps of up to 100 ns cut the kick and ripple benches' time by half, but the kick bench then
+   stopped with "timestep too small" in the bandgap's pnpMPA at 30.7 us at tt in a CI run and at
+   slow MOS, -40 C in the crossings run. Fix: both benches are back to 20 ns steps; the kick bench
+   then completed at every locked corner and crossing run.
+
+Per-bench time-out shorter than the default
+   To let the channel and linearity runs finish at ss_cold, those benches were given minutes = 20,
+   read as 20 minutes tripled by the run's patience. signoff run took it as 20 minutes, shorter than
+   the default 30, and stopped both runs. Fix: the key is removed again; both runs still do not
+   finish at ss_cold within the default time-out (listed as open).
 
 vref_in swing
    vref_in moves 61 mV peak to peak during an 80 fC event, and 16 mV with the folded-cascode
