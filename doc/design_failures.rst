@@ -209,9 +209,9 @@ Folded-cascode shaper not taken in
    point fails at ss_cold and ss_hot (gmin and source stepping fail, then the bandgap's pnpMPA
    stops the transient operating point, as in R29), and with gmin at 1e-11 S it fails at the same
    corners. With the bias cores' nodeset it converged at ss_hot and ff_hot (gain 19.2 and
-   20.1 mV/fC after calibration, peaking 2.01 us at tt), but at ss_cold it still found none, at
-   code 0 and at code 4, with nodesets on its own stages, rshunt at 10 and 100 TOhm, KLU, or every
-   node set from the ss_hot solution. Its own findings follow. Trimming Csh1 alone cannot set the gain, because with Rsh1
+   20.1 mV/fC after calibration, peaking 2.01 us at tt). At ss_cold one operating point at code 4
+   with nodesets on its own stages converged, but the others failed, at code 0 and at code 4, with
+   those nodesets, rshunt at 10 and 100 TOhm, KLU, or every node set from the ss_hot solution. Its own findings follow. Trimming Csh1 alone cannot set the gain, because with Rsh1
    and the stage 2 gain fixed the gain times the peaking time is set by the pulse shape, so the
    trim moves stage 2's C1 and C2 against each other. Single 0.5 um pieces in the divider and R1
    gave 4.3 of 6.9 mV rms of baseline spread, so those resistors are wider pieces of one geometry.
