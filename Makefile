@@ -44,10 +44,14 @@ flow:
 
 # charge amplifier layout, build/layout/csa.gds, and its picture for the README
 .PHONY: layout
+# The kit's PCell library writes its generated code to a fixed file name in TMPDIR, so each build
+# runs KLayout with a temporary directory of its own, and two builds at once keep their files.
 layout:
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/csa.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+	scratch=$$(mktemp -d) && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/csa.py && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # recorded run outside CI, result in the undershoot page
 undershoot-mismatch: setup cosim layout
