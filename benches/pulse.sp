@@ -1,10 +1,15 @@
-* pulse: 20 fC and 80 fC events with 50 us after each
+* pulse: 20 fC from the strip, then 20 fC and 80 fC through Ctest, with 25 and 50 us after them
 
 .include board.inc
 
-* 100 mV (20 fC) at 12 us, 400 mV (80 fC) at 62 us, into 200 fF. Each 10 ns edge has a corner
+* The strip's own 20 fC at 12 us, a current pulse out of the input of known area (2 uA for 10 ns
+* with 1 ns edges), as a line of known energy gives it in the product. Gain is calibrated on it.
+istrip strip 0 pwl 0 0 12u 0 12.001u 2u 12.010u 2u 12.011u 0
+vstrip in strip 0
+
+* 100 mV (20 fC) at 37 us, 400 mV (80 fC) at 62 us, into 200 fF. Each 10 ns edge has a corner
 * every 1 ns, so that the time steps resolve the current into Ctest, whose integral is the charge.
-vtest test_src test_return pwl 0 1.0 12u 1.0 12.001u 0.99 12.002u 0.98 12.003u 0.97 12.004u 0.96 12.005u 0.95 12.006u 0.94 12.007u 0.93 12.008u 0.92 12.009u 0.91 12.010u 0.90 62u 0.9 62.001u 0.86 62.002u 0.82 62.003u 0.78 62.004u 0.74 62.005u 0.70 62.006u 0.66 62.007u 0.62 62.008u 0.58 62.009u 0.54 62.010u 0.50
+vtest test_src test_return pwl 0 1.0 37u 1.0 37.001u 0.99 37.002u 0.98 37.003u 0.97 37.004u 0.96 37.005u 0.95 37.006u 0.94 37.007u 0.93 37.008u 0.92 37.009u 0.91 37.010u 0.90 62u 0.9 62.001u 0.86 62.002u 0.82 62.003u 0.78 62.004u 0.74 62.005u 0.70 62.006u 0.66 62.007u 0.62 62.008u 0.58 62.009u 0.54 62.010u 0.50
 rtest test_src test 50
 
 * peak detector phases as the sequencer gives them, trim code 8
@@ -33,12 +38,12 @@ cpeak peak 0 5f
 
 .tran 20n 112u
 .control
-* Calibration: the 20 fC event at gain code 4, charge taken as the integral of the current into
-* Ctest, then the code nearest 20 mV/fC at about 3 % a step (a higher code lowers the gain).
+* Calibration: the strip's 20 fC at gain code 4, then the code nearest 20 mV/fC at about 3 % a
+* step (a higher code lowers the gain).
 tran 20n 20u
 meas tran base4 avg v(xchan.vsh) from=11u to=12u
 meas tran peak4 max v(xchan.vsh) from=12u to=20u
-meas tran charge4 integ i(vtest) from=11.9u to=13u
+meas tran charge4 integ i(vstrip) from=11.9u to=13u
 let gain_code4_mv_fc = (peak4 - base4)/(charge4*1e15)*1e3
 let code = 4 + floor((gain_code4_mv_fc/20 - 1)/0.03 + 0.5)
 if code > 7
@@ -51,8 +56,7 @@ let bit2 = floor(code/4)
 let bit1 = floor(code/2) - 2*bit2
 let bit0 = code - 2*floor(code/2)
 * The code is written at 0.2 us, after an operating point at code 4, as a register would be after
-* power-up, and the events wait 12 us for the shaper to settle. With the folded-cascode shaper's
-* gain trim the whole channel found no operating point at code 0 and ss_cold.
+* power-up, and the events wait 12 us for the shaper to settle.
 let logic = @vlogic[dc]
 let level2 = bit2*logic
 let level1 = bit1*logic
@@ -67,41 +71,48 @@ destroy all
 * events at the calibrated code
 run
 meas tran baseline avg v(xchan.vsh) from=11u to=12u
-meas tran small_peak max v(xchan.vsh) from=12u to=20u
+meas tran strip_peak max v(xchan.vsh) from=12u to=20u
+meas tran test_baseline avg v(xchan.vsh) from=36u to=37u
+meas tran test_peak max v(xchan.vsh) from=37u to=45u
+meas tran large_baseline avg v(xchan.vsh) from=61u to=62u
 meas tran large_peak max v(xchan.vsh) from=62u to=70u
-meas tran tail_low min v(xchan.vsh) from=66u to=112u
-meas tran small_charge integ i(vtest) from=11.9u to=13u
+meas tran strip_charge integ i(vstrip) from=11.9u to=13u
+meas tran test_charge integ i(vtest) from=36.9u to=38u
 meas tran large_charge integ i(vtest) from=61.9u to=63u
-meas tran pz_rest avg v(xchan.pz) from=11u to=12u
+meas tran pz_rest avg v(xchan.pz) from=61u to=62u
 meas tran pz_high max v(xchan.pz) from=62u to=63u
 meas tran pz_low min v(xchan.pz) from=62u to=63u
-meas tran out_rest avg v(xchan.out) from=11u to=12u
+meas tran out_rest avg v(xchan.out) from=61u to=62u
 meas tran out_step find v(xchan.out) at=63u
 * peak time from the 99.9 % crossings on either side
-let small_level = baseline + 0.999*(small_peak - baseline)
-let large_level = baseline + 0.999*(large_peak - baseline)
-meas tran small_before when v(xchan.vsh)=$&small_level rise=1 from=12u to=20u
-meas tran small_after when v(xchan.vsh)=$&small_level fall=1 from=12u to=20u
+let strip_level = baseline + 0.999*(strip_peak - baseline)
+let large_level = large_baseline + 0.999*(large_peak - large_baseline)
+meas tran strip_before when v(xchan.vsh)=$&strip_level rise=1 from=12u to=20u
+meas tran strip_after when v(xchan.vsh)=$&strip_level fall=1 from=12u to=20u
 meas tran large_before when v(xchan.vsh)=$&large_level rise=1 from=62u to=70u
 meas tran large_after when v(xchan.vsh)=$&large_level fall=1 from=62u to=70u
+let peaking_us = ((strip_before + strip_after)/2 - 12.005u)*1e6
 let large_read = (large_before + large_after)/2 + 5u
 meas tran large_held find v(aout) at=$&large_read
-let gain_mv_fc = (small_peak - baseline)/(small_charge*1e15)*1e3
-let large_gain_mv_fc = (large_peak - baseline)/(large_charge*1e15)*1e3
-let small_charge_fc = small_charge*1e15
+meas tran tail_low min v(xchan.vsh) from=$&large_after to=112u
+let tail_time = 62.005u + 7*peaking_us*1e-6
+meas tran tail_level find v(xchan.vsh) at=$&tail_time
+let gain_mv_fc = (strip_peak - baseline)/(strip_charge*1e15)*1e3
+let test_gain_mv_fc = (test_peak - test_baseline)/(test_charge*1e15)*1e3
+let large_gain_mv_fc = (large_peak - large_baseline)/(large_charge*1e15)*1e3
+let strip_charge_fc = strip_charge*1e15
+let test_charge_fc = test_charge*1e15
 let large_charge_fc = large_charge*1e15
 let gain_code4_mv_fc = $calibration_gain
 let gain_code = $calibrated_code
-let peaking_us = ((small_before + small_after)/2 - 12.01u)*1e6
-let undershoot = (baseline - tail_low)/(large_peak - baseline)*100
-let undershoot_pct = undershoot
-if undershoot < 0
-  let undershoot_pct = 0
-end
+* Undershoot is the lowest point of vsh below its baseline from the 80 fC peak onward, as a share
+* of the peak. A negative value is a tail that stays above the baseline.
+let undershoot_pct = (large_baseline - tail_low)/(large_peak - large_baseline)*100
+let tail_7tp_pct = (tail_level - large_baseline)/(large_peak - large_baseline)*100
 let hold_error_mv = abs(large_held - large_peak)*1e3
 * pz excursion during the 80 fC edge, as a share of the charge amplifier's step
 let pz_excursion_pct = max(pz_high - pz_rest, pz_rest - pz_low)/(out_step - out_rest)*100
-print gain_code4_mv_fc gain_code gain_mv_fc large_gain_mv_fc small_charge_fc large_charge_fc
-print peaking_us undershoot_pct hold_error_mv pz_excursion_pct baseline
+print gain_code4_mv_fc gain_code gain_mv_fc test_gain_mv_fc large_gain_mv_fc strip_charge_fc test_charge_fc large_charge_fc
+print peaking_us undershoot_pct tail_7tp_pct hold_error_mv pz_excursion_pct baseline
 .endc
 .end
