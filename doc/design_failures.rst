@@ -279,6 +279,6 @@ Planted fault's layout build broken by a second build
    In the CI run of commit 5957066 the missing Mpz copy's layout build stopped in the kit's PCell
    library, which could not find /tmp/via_stack_code_pre.py. The library writes its via code to
    that fixed file, and the two charge amplifier faults built their layouts at the same time, so
-   one removed the other's file. Not fixed yet: the layout target needs a lock around the
-   PCell run, or a fault build of its own at a time. The fault stays listed as not counted.
+   one removed the other's file. Fix: the layout target runs both KLayout calls with a temporary
+   directory of its own (TMPDIR), which the PCell library follows, and removes it afterwards.
 
