@@ -1,11 +1,12 @@
-"""Trim bench: gain calibration, the logic's search on the transistors, then the threshold by bisection on test charge.
+"""Trim bench: gain calibration, the logic's search on the transistors, then the threshold by bisection on input charge.
 
-A 20 fC event at gain code 4 gives the gain per injected charge, and the gain code nearest 20 mV/fC
-is used from then on. The search runs in d_cosim from the operating point. The thresholds are then
-found with the code held by static sources, for the trimmed code and for code 8, and each is given
-as the charge that entered through Ctest at the step found. The runs of one code differ only after
-the step at 1 us, so each resumes from a snapshot taken at 0.9 us, after a single operating point.
-Every deck has its devices in the same order, so that all draw the same mismatch sample."""
+A 20 fC current pulse out of the strip at gain code 8 gives the gain per input charge, as the
+product calibrates on a line of known energy, and the gain code nearest 20 mV/fC is used from then
+on. The search runs in d_cosim from the operating point. The thresholds are then found with the
+code held by static sources, for the trimmed code and for code 8, by bisection on the charge of the
+strip pulse, which is the charge at the input. The runs of one code differ only after the pulse at
+1 us, so each resumes from a snapshot taken at 0.9 us, after a single operating point. Every deck
+has its devices in the same order, so that all draw the same mismatch sample."""
 
 import os
 import re
@@ -18,28 +19,31 @@ RUN = Path(os.environ["SIGNOFF_DIR"])
 HEADER = Path(os.environ["SIGNOFF_HEADER"])
 NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-FEMTOCOULOMB_STEP = 5e-3            # volts on 200 fF for 1 fC
 BISECTION_STEPS = 8                 # 2.5 fC / 256, about 0.01 fC
 LOGIC_HALF = 0.55
 
-GAIN_STEP = 0.03                    # gain change per gain code step, a higher code lowers the gain
+CALIBRATION_CODE = 8
+GAIN_CODES = 16
+GAIN_STEP = 0.02                    # gain change per gain code step, a higher code lowers the gain
 
 
-def test_edge(step):
-    """PWL points of a falling test step at 1 us. The 10 ns edge has a corner every 1 ns, so that
-    the time steps resolve the current into Ctest, whose integral is the charge."""
-    return " ".join(["0 1.0 1u 1.0", *(f"{1 + 0.001 * k:.3f}u {1.0 - step * k / 10!r}" for k in range(1, 11))])
+def strip_pulse(charge_fc):
+    """PWL points of a current pulse out of the input at 1 us, 10 ns long with 1 ns edges, whose
+    area is the charge."""
+    current = charge_fc * 1e-15 / 10e-9
+    return f"0 0 1u 0 1.001u {current:.6g} 1.010u {current:.6g} 1.011u 0"
+
+
+GAIN_SOURCES = "\n".join(f"vgain{bit} gain{bit}_src 0 {{gain_bit{bit}*vddd}}\nrg{bit} gain{bit}_src gain{bit} 1k"
+                         for bit in (3, 2, 1, 0))
 
 CHANNEL = f"""
 .include {ROOT / 'benches/board.inc'}
+vtest test_src test_return 1.0
 rtest test_src test 50
-vgain2 gain2_src 0 {{gain_bit2*vddd}}
-rg2 gain2_src gain2 1k
-vgain1 gain1_src 0 {{gain_bit1*vddd}}
-rg1 gain1_src gain1 1k
-vgain0 gain0_src 0 {{gain_bit0*vddd}}
-rg0 gain0_src gain0 1k
-xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
+vstrip in strip 0
+{GAIN_SOURCES}
+xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain3 gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include {ROOT / 'circuits/channel.spice'}
 .include {ROOT / 'benches/operating_point.inc'}
 caout aout 0 2p
@@ -58,17 +62,17 @@ STATIC_LOGIC = [*(f"vbit{bit} trim{bit}_l 0 {{c{bit}*vddd}}" for bit in range(4)
 
 CALIBRATION = "\n".join([
     ".param c3=1 c2=0 c1=0 c0=0",
-    f"vtest test_src test_return pwl {test_edge(20 * FEMTOCOULOMB_STEP)}",
+    f"istrip strip 0 pwl {strip_pulse(20)}",
     *STATIC_LOGIC,
     ".tran 20n 6u", ".control", "run",
     "meas tran base avg v(xchan.vsh) from=0.5u to=1u",
     "meas tran top max v(xchan.vsh) from=1u to=6u",
-    "meas tran injected integ i(vtest) from=0.95u to=2u",
+    "meas tran injected integ i(vstrip) from=0.95u to=2u",
     "let gain = (top - base)/(injected*1e15)*1e3",
     'echo "calibration_gain $&gain"', ".endc", ".end"])
 
 SEARCH = """
-vtest test_src test_return 1.0
+istrip strip 0 0
 vclock clock_src 0 pulse 0 {vddd} 25n 1n 1n 49n 100n
 rclock clock_src clk 50
 cclock clk 0 10f
@@ -115,12 +119,12 @@ def threshold_circuit(code):
     """Static code, event mode, peak detector in reset, no step yet."""
     bits = " ".join(f"c{bit}={code >> bit & 1}" for bit in (3, 2, 1, 0))
     return "\n".join([f".param {bits}",
-                      f"vtest test_src test_return pwl {test_edge(0.0)}",
+                      f"istrip strip 0 pwl {strip_pulse(0.0)}",
                       *STATIC_LOGIC, ".tran 20n 4u", ".end"])
 
 
 def threshold(code, gain_code):
-    """Charge at the threshold of one code, by bisection on the test step."""
+    """Input charge at the threshold of one code, by bisection on the strip pulse."""
     circuit = write_deck(f"threshold{code}", threshold_circuit(code), gain_code).name
     snapshot = f"threshold{code}.snapshot"
     # ngspice reports the stop as "Too many iterations without convergence"; the resumed runs match
@@ -130,9 +134,9 @@ def threshold(code, gain_code):
     def step(name, charge):
         text = run(script(f"threshold{code}_{name}", [
             f"snload {circuit} {snapshot}",
-            f"alter @vtest[pwl] = [ {test_edge(charge * FEMTOCOULOMB_STEP)} ]", "resume",
+            f"alter @istrip[pwl] = [ {strip_pulse(charge)} ]", "resume",
             "meas tran disc_max max v(disc) from=1u to=4u",
-            "meas tran injected integ i(vtest) from=0.95u to=2u",
+            "meas tran injected integ i(vstrip) from=0.95u to=2u",
             'echo "measured disc_max $&disc_max"', 'echo "measured injected $&injected"']))
         measured = dict(re.findall(r"(?m)^measured\s+(\w+)\s+(\S+)", text))
         if set(measured) != {"disc_max", "injected"}:
@@ -151,7 +155,7 @@ def threshold(code, gain_code):
 
 def write_deck(name, body, gain_code):
     deck = RUN / f"{name}.sp"
-    bits = " ".join(f"gain_bit{bit}={gain_code >> bit & 1}" for bit in range(3))
+    bits = " ".join(f"gain_bit{bit}={gain_code >> bit & 1}" for bit in range(4))
     deck.write_text(f"* trim {name}\n.include {HEADER}\n.include {NETLIST}\n.include {STANDARD_CELLS}\n"
                     f".param {bits}\n{CHANNEL}\n{body}\n")
     return deck
@@ -182,17 +186,17 @@ def main():
     logic = RUN / "channel_logic.vvp"
     logic.unlink(missing_ok=True)
     logic.symlink_to(ROOT / "build/logic/channel_logic.vvp")
-    calibration = re.search(r"(?m)^calibration_gain\s+(\S+)", simulate("calibration", CALIBRATION, 4))
+    calibration = re.search(r"(?m)^calibration_gain\s+(\S+)", simulate("calibration", CALIBRATION, CALIBRATION_CODE))
     if not calibration:
         sys.exit("the calibration printed no gain")
-    gain_code4 = float(calibration[1])
-    gain_code = min(7, max(0, 4 + round((gain_code4 / 20 - 1) / GAIN_STEP)))
+    calibration_gain = float(calibration[1])
+    gain_code = min(GAIN_CODES - 1, max(0, CALIBRATION_CODE + round((calibration_gain / 20 - 1) / GAIN_STEP)))
     found = re.search(r"(?m)^searched_code\s+(\S+)", simulate("search", SEARCH, gain_code))
     if not found:
         sys.exit("the search printed no code")
     code = int(round(float(found[1])))
     thresholds = {each: threshold(each, gain_code) for each in {code, 8}}
-    print(f"gain_code4_mv_fc = {gain_code4:.3f}")
+    print(f"calibration_gain_mv_fc = {calibration_gain:.3f}")
     print(f"gain_code = {gain_code}")
     print(f"trim_code = {code}")
     print(f"threshold_fc = {thresholds[code]:.4f}")

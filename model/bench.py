@@ -206,18 +206,18 @@ def analyse():
     # nonlinearity, trim and calibration
     charges = np.array([2, 5, 10, 20, 40, 60, 80], float)
     inl = model.inl_percent(charges * 1e-15)
-    gain_code4 = model.gain_mv_fc()
-    code, trimmed_gain = channel.gain_code(gain_code4)
+    calibration_gain = model.gain_mv_fc()
+    code, trimmed_gain = channel.gain_code(calibration_gain)
     noise_mv = model.enc(STRIP_PF * 1e-12) * channel.ELECTRON * 1e15 * trimmed_gain
     trims = {samples: channel.trim_residual(trimmed_gain, noise_mv, samples) for samples in (1, 31)}
-    calibration = channel.calibration_error(model, trimmed_gain / gain_code4, noise_mv)
+    calibration = channel.calibration_error(model, trimmed_gain / calibration_gain, noise_mv)
     fwhm = channel.americium_fwhm_kev(model.enc(STRIP_PF * 1e-12))
 
     figures = {
         "peak_error_pct": abs(worst_error),
         **{f"peak_error_{name}_pct": value for name, value in errors.items()},
         "transistor_gain_mv_fc": events[0]["amplitude_v"] / events[0]["charge_fc"] * 1e3,
-        "model_gain_mv_fc": gain_code4,
+        "model_gain_mv_fc": calibration_gain,
         "transistor_peaking_us": events[0]["peaking_us"],
         "model_peaking_us": model.peaking_time() * 1e6,
         "noise_slope_e_pf": slope,
