@@ -114,5 +114,10 @@ let hold_error_mv = abs(large_held - large_peak)*1e3
 let pz_excursion_pct = max(pz_high - pz_rest, pz_rest - pz_low)/(out_step - out_rest)*100
 print gain_code4_mv_fc gain_code gain_mv_fc test_gain_mv_fc large_gain_mv_fc strip_charge_fc test_charge_fc large_charge_fc
 print peaking_us undershoot_pct tail_7tp_pct hold_error_mv pz_excursion_pct baseline
+* vref_in during the 80 fC event
+meas tran vref_in_high max v(xchan.vref_in) from=61.9u to=70u
+meas tran vref_in_low min v(xchan.vref_in) from=61.9u to=70u
+let vref_in_swing_mv = (vref_in_high - vref_in_low)*1e3
+print vref_in_swing_mv
 .endc
 .end
