@@ -35,7 +35,7 @@ XCSF vsink vss cap_cmim w=190u l=190u   ; 60 pF, corner 1.3 kHz
 XMLC gain vcasn loadcascode vss sg13_hv_nmos w=12u l=1u ng=2 as=6p ad=3p ps=26u pd=13u   ; cascode
 XML loadcascode vload loadsource vss sg13_hv_nmos w=12u l=2u ng=2 as=6p ad=3p ps=26u pd=13u   ; 60 uA, six times the load replica
 XRL loadsource vss vss rppd w=1u l=24u b=0   ; 6.8 kOhm, 0.4 V, halves the load's noise current
-XCCOMP gain vss cap_cmim w=26u l=26u   ; dominant pole of the loop
+XCCOMP gain vss cap_cmim w=76u l=76u   ; dominant pole; output edge about 230 ns, so the shaper's input follows it
 
 * source follower
 XMSF vss gain out out sg13_hv_pmos w=200u l=0.5u ng=10 as=60p ad=50p ps=246u pd=205u   ; 30 uA, weak inversion for gm
@@ -131,11 +131,11 @@ XMBP buffer1 vreffilter buffertail vss sg13_hv_nmos w=40u l=2u ng=4 as=15p ad=10
 XMBN buffermirror vref_in buffertail vss sg13_hv_nmos w=40u l=2u ng=4 as=15p ad=10p ps=63u pd=42u
 XMBM1 buffermirror buffermirror vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u
 XMBM2 buffer1 buffermirror vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u
-XMBO vref_in buffer1 vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=15p ad=10p ps=63u pd=42u   ; output, 20 uA standing
-XMBOS vref_in loadref vss vss sg13_hv_nmos w=16u l=2u ng=8 as=8p ad=4p ps=40u pd=20u   ; 80 uA, keeps the output pole of the decoupled vref_in above the crossover
+XMBO vref_in buffer1 vdd vdd sg13_hv_pmos w=240u l=1u ng=24 as=65p ad=60p ps=310u pd=280u   ; output, moderate inversion for gm
+XMBOS vref_in loadref vss vss sg13_hv_nmos w=48u l=2u ng=24 as=24p ad=12p ps=120u pd=60u   ; 240 uA, low output impedance against the shaper's input current
 XCBC buffer1 buffercomp cap_cmim w=57u l=57u   ; Miller, 5 pF
 XRBZ buffercomp vref_in vss rppd w=1u l=13u b=0   ; zero
-XCBL vref_in vss cap_cmim w=37u l=37u   ; decoupling
+XCBL vref_in vss cap_cmim w=100u l=100u   ; 15 pF decoupling
 
 * adaptive reset bias
 XMRD ib_reset ib_reset vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u   ; ib_reset diode, 10 uA
@@ -145,6 +145,8 @@ XMRT resettiny1 ib_reset vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=
 XMRN1 resettiny1 resettiny1 vss vss sg13_hv_nmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u
 XMRN2 vgf resettiny1 vss vss sg13_hv_nmos w=1u l=27u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; about 10 nA
 XMFR vgf vgf resetshift resetshift sg13_hv_pmos w=5u l=20u ng=1 as=2.5p ad=2.5p ps=11u pd=11u   ; replica of MF
-XCVGF vgf vref_in cap_cmim w=20u l=20u   ; 0.6 pF
+* CVGF returns to vdd_in, which in, out and vref_in follow. Returned to vref_in it put the reset
+* gate's step, about 0.2 V with every 80 fC event, into vref_in.
+XCVGF vgf vdd_in cap_cmim w=20u l=20u   ; 0.6 pF
 
 .ends csa

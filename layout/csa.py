@@ -29,7 +29,7 @@ ABOVE = [
     ("vdd_in", ["XMCASD", "XMDR", (DUMMY, "XMD"), "XMD", (DUMMY, "XMD")]),
     ("vdd", ["XMC", "XMSB", "XMBD", "XMBL", "XMLB", "XMBM1", "XMBM2", "XMBO", "XMRD", "XMRSH", "XMRT"]),
 ]
-CAPS_ABOVE = ["XCTEST", "XCF", "XCPZ", "XCVGF", "XCCOMP", "XCBC", "XCBL", "XCFR", "XCFC"]
+CAPS_ABOVE = ["XCTEST", "XCF", "XCPZ", "XCVGF", "XCCOMP", "XCBC", "XCFR", "XCFC"]
 
 # Right of the pMOS, facing the channel too: resistor chains, each named by its first piece.
 CHAINS = ["XRBZ", "XRSHIFT", "XRFR1", "XRCAS", "XRFD1", "XRLD", "XRFL1", "XRSR", "XRSF1", "XRL", "XRSINK1"]
@@ -39,7 +39,7 @@ BELOW = [
     ("vss", ["XMRN1", "XMRN2", "XMBT", "XMBP", "XMBN", "XMBOS", "XMCASS", "XMLR2", "XMLR",
              "XMRS", "XMLD", "XMSR", "XML", "XMLC", "XMSINK"]),
 ]
-CAPS_BELOW = ["XCSF", "XCFL", "XCFD"]
+CAPS_BELOW = ["XCSF", "XCFL", "XCFD", "XCBL"]
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
           "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
