@@ -19,9 +19,15 @@ Ileak in 0 1n
 Rshot shot 0 1meg temp=26.85
 Gshot in 0 shot 0 {sqrt(2 * 1.602177e-19 * 1e-9 / (4 * 1.380649e-23 * 300 * 1e6))}
 
-* test input: 40 mV falling step on 200 fF, 8 fC, 10 ns edges, 50 ohm source
-Vtest testsource 0 dc 0 ac 1 pulse(0 -0.04 2u 10n 10n 30u 60u)
+* test input held by its 50 ohm source; Vtest is the reference source of .noise
+Vtest testsource 0 dc 0 ac 1
 Rtest testsource test 50
+
+* Gain from the strip's own 8 fC at 2 us, a current pulse out of the input of known area (0.8 uA
+* for 10 ns with 1 ns edges), as in the pulse bench. A test charge through Ctest loses part of
+* itself to the test track's capacitance to the rails.
+istrip strip 0 pwl(0 0 2u 0 2.001u 0.8u 2.010u 0.8u 2.011u 0)
+vstrip in strip 0
 
 * channel front end
 Xcsa in test out pz vref_in vdd vdd 0 ib_csa ib_sf ib_reset csa
@@ -41,18 +47,18 @@ let tk = v(tempnode) + 273.15
 set rcheck_ohm = $&rcheck_ohm
 set tk = $&tk
 
-* gain from the transient: shaped peak per electron of the charge that entered through Ctest
+* gain from the transient: shaped peak per electron of the strip charge
 tran 5n 8u 0 10n
 meas tran base avg v(vsh) from=1.5u to=1.99u
 meas tran peak max v(vsh) from=2u to=8u
-meas tran qtest integ i(Vtest) from=1.9u to=6u
-let q_e = abs(qtest) / 1.602177e-19
+meas tran qstrip integ i(vstrip) from=1.9u to=2.1u
+let q_e = abs(qstrip) / 1.602177e-19
 let gain_v_e = (peak - base) / q_e
-let gain_mv_fc = (peak - base) / (abs(qtest) * 1e15) * 1000
-let test_charge_fc = abs(qtest) * 1e15
+let gain_mv_fc = (peak - base) / (abs(qstrip) * 1e15) * 1000
+let strip_charge_fc = abs(qstrip) * 1e15
 set gain_v_e = $&gain_v_e
 echo "gain_mv_fc = $&gain_mv_fc"
-echo "test_charge_fc = $&test_charge_fc"
+echo "strip_charge_fc = $&strip_charge_fc"
 echo "gain_v_per_electron = $&gain_v_e"
 
 * noise at vsh
