@@ -270,10 +270,34 @@ Per-bench time-out shorter than the default
    finish at ss_cold within the default time-out (listed as open).
 
 vref_in swing
-   vref_in moves 61 mV peak to peak during an 80 fC event, and 16 mV with the folded-cascode
-   shaper's own reference buffer. With the shaper replaced by an ideal source it still does, because CVGF
-   couples the reset gate's step into vref_in. Not fixed yet: returning CVGF to vdd brought the
-   swing to 2.5 mV in a trial on the schematic, without a change of gain.
+   vref_in moved 61 mV peak to peak during an 80 fC event, and 16 mV with the folded-cascode
+   shaper's own reference buffer. Two paths carried it. The reset gate's capacitor CVGF coupled the
+   gate's 0.195 V step into vref_in, and returning it to vdd_in alone brought the extracted swing
+   only to 19.2 mV, not the 2.5 mV of an earlier schematic trial. The larger path was the first
+   shaper's input stage, whose tail followed the pz jump and drove current into vref_in through its
+   gate capacitance. With the shaper's reference held by an ideal copy the charge amplifier's own
+   share was 2.8 mV. Fifteen pF of decoupling on the old vref_in buffer gave 4.1 mV but left the
+   buffer at 46.8 degrees of phase margin, a smaller Miller capacitor or zero resistor in the buffer
+   made the swing worse (1.99 and 1.36 mV at ff_hot), and a 320 uA output stage lost the operating
+   point. Fix: CVGF returns to vdd_in, which in, out and vref_in all follow. The charge amplifier's
+   compensation grows from 1 to 8.7 pF, so its output edge takes about 230 ns and the pz excursion
+   falls from 62.3 to 19.6 % of the step. The vref_in buffer's output device (240/1 um) carries
+   240 uA into 15 pF of decoupling. The swing is then 0.883 mV at tt and 0.977 mV at ff_hot
+   (pulse bench, extracted charge amplifier, first shaper), and the drawn cell grows to 692.9 by
+   453.6 um to hold the larger capacitor.
+
+Noise bench gain read on the test charge
+   The noise bench took its gain from a test step through Ctest, and with 10 ns edges its charge
+   integral read about 2 % low. With 1 ns corners the ENC was 379.2 e at tt, and part of that test
+   charge stays on the test track's capacitance to the rails, so the gain per test charge
+   understates the gain per input charge (R33). Fix: the noise bench takes its gain from an 8 fC
+   current pulse out of the input, as the pulse bench does (tt 357.29 e against 379.2 e on the same
+   tree).
+
+Compensation fault no longer failing
+   The planted small-compensation fault cut the charge amplifier's compensation to a tenth of its
+   area. With 8.7 pF a tenth is about the old working value, so the fault would have passed. Fix:
+   the patch draws it at a hundredth (14.9 degrees at tt on the schematic).
 
 Planted fault's layout build broken by a second build
    In the CI run of commit 5957066 the missing Mpz copy's layout build stopped in the kit's PCell
