@@ -282,3 +282,36 @@ Planted fault's layout build broken by a second build
    one removed the other's file. Not fixed yet: the layout target needs a lock around the
    PCell run, or a fault build of its own at a time. The fault stays listed as not counted.
 
+
+Slow factorisation at -40 C: floating metal in the drawn charge amplifier (R31)
+   The extracted charge amplifier has 84 nets of floating metal (nets that touch only wiring
+   capacitors), and signoff ties each to ground through 1e15 Ohm (Rfloat). Their conductance,
+   1e-15 S, is below ngspice's absolute pivot threshold (pivtol, 1e-13), so the sparse solver refuses
+   them as pivots when it orders the matrix, and the order it falls back to fills in badly. At -40
+   C the channel's MOS-only nodes fall below that threshold too at the zero-current start, where
+   the first ordering is made, so the fill grows with the cold. Idle pulse deck (power bench's
+   sources, 11 us, 20 ns steps, nodesets, default solver, same 558 time points and 1114 transient
+   iterations in every run):
+
+   ============================  =======  ========  ============  ================
+   run                           time     fill-in   factor (all)  factor (tran)
+   ============================  =======  ========  ============  ================
+   tt                            31.8 s   23756     13.7 s        4.06 s
+   tt, floating metal tied       15.2 s   7808      2.87 s        1.01 s
+   ss_cold                       155.3 s  51490     118.5 s       37.0 s
+   ss_cold, floating metal tied  33.8 s   18046     16.6 s        3.86 s
+   ============================  =======  ========  ============  ================
+
+   "Tied" is the extracted netlist with each Rfloat at 1 Ohm, as the metal would be if drawn to
+   vss. Every printed node (vsh, out, vref_in, vbl, hold, nbias, bgo, vthr) agreed to 1 nV at
+   ss_cold and 10 nV at tt. Diagnostic runs to 1 us at ss_cold found the same: pivtol 1e-20 gave a
+   fill-in of 5482, rshunt 1e12 5438, 1 TOhm on every one of the 554 named nodes 5397, 1 TOhm on
+   the 84 floating nets alone 18046, on the 304 charge amplifier nodes 19168, and on the other
+   blocks' 250 nodes alone the run had not finished after several minutes and was stopped. Flushing
+   denormals to zero changed little (94 s of factorisation against 118 s), so the time is fill-in,
+   not slow arithmetic. Proposed fix, in the charge amplifier's layout (not this helper's files):
+   draw every floating metal piece to vss, or leave it out, so that no Rfloat remains; check that
+   the extracted netlist has no Rfloat line. The rest of the gap between ss_cold and tt (33.8 s
+   against 15.2 s, fill-in 18046 against 7808) is spread over MOS-only nodes of several blocks; 1
+   TOhm on groups of them moved the fill-in between 8707 and 31763 without a single node standing
+   out.
