@@ -22,7 +22,6 @@ rreset logic_high reset 1k
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
-.include operating_point.inc
 
 * ADC input on aout, logic inputs on disc and peak
 caout aout 0 2p

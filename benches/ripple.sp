@@ -33,7 +33,6 @@ rreset logic_high reset 1k
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
-.include operating_point.inc
 caout aout 0 2p
 cdisc disc 0 5f
 cpeak peak 0 5f
