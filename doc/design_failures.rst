@@ -315,3 +315,35 @@ Slow factorisation at -40 C: floating metal in the drawn charge amplifier (R31)
    against 15.2 s, fill-in 18046 against 7808) is spread over MOS-only nodes of several blocks; 1
    TOhm on groups of them moved the fill-in between 8707 and 31763 without a single node standing
    out.
+
+KLU against the default solver (R39)
+   Pulse bench at ss_cold, 80 fC event, nodesets in place: the default solver took 14 min 45 s
+   (signoff sim) and KLU 105 s (ngspice alone), with 7082 and 7086 time points. Both printed gain
+   17.674 mV/fC and gain code 0; test gain 16.7425 against 16.7426, large gain 16.74987 against
+   16.74986, peaking 2.76195 against 2.76194 us, undershoot 0.03054 against 0.03029 %, tail
+   0.0878 against 0.0880 %, hold error 6.358 against 6.361 mV, pz excursion 72.2864 against
+   72.2867 %, baseline 0.4261284 against 0.4261273 V. KLU printed singular-matrix warnings (pd_ina,
+   vbl, the peak level shifter's latch, an internal PSP node) on its way to the same operating
+   point. Trim search at ss_cold with --samples 0 (--samples 1 is refused): KLU gave the same
+   calibration (16.74 mV/fC) and searched code (12, done at 17.53 us) as the default solver, then
+   failed the operating point of the code 8 threshold deck (gmin and source stepping, then
+   "timestep too small" in the bandgap's pnpMPA). The default solver got through code 8 (every
+   bisection step fired: disc_max 1.081 V down to 1.002 fC) and failed the same way on the code
+   12 deck after 29 min. No bench is switched to KLU: the trim search does not run to the end
+   with it, and not with the default solver either at ss_cold (open, R29).
+
+Operating point without nodesets (R32)
+   The beta multiplier's start-up (XMS3 always on, lifting kick while nbias is low) and the
+   bandgap's (XMS6 on nbias pulling kickbg low while no leg current lifts it) both conduct in the
+   zero-current state, so they already act at DC. Operating points without the nodesets, default
+   solver: the power deck (the pulse bench's sources at t = 0) converged at tt, ss_cold, ss_hot
+   and ff_hot, at ss_cold in 109 s through dynamic gmin stepping; at tt, ss_hot and ff_hot every
+   printed node equals the nodeset solution within 6 nV. The kick, linearity, ripple, headroom
+   and leakage decks' first operating points converged at all four corners to the same running
+   state (nbias within 8 uV, vsh within 10 uV of the power deck's). With no leakage at ff_hot the
+   deck converged without nodesets in 13.4 s to vsh 0.485 V and out 3.059 V, the state the leakage
+   sweep reaches by continuation, not the railed state. With no leakage at tt it still failed
+   every method, with the nodesets too (gmin and source stepping failed), and the transient op
+   stopped in the bandgap's pnpMPA after 7 min 52 s, so the nodesets are not what that case
+   lacks. A power-up transient (supplies ramped from 0 in 20 us, no leakage, uic, KLU) at ff_hot
+   had not reached 100 us after 24 min and was stopped; the ss_cold one was not run.
