@@ -340,7 +340,7 @@ Operating point without nodesets (R32)
    and ff_hot, at ss_cold in 109 s through dynamic gmin stepping; at tt, ss_hot and ff_hot every
    printed node equals the nodeset solution within 6 nV. The kick, linearity, ripple, headroom
    and leakage decks' first operating points converged at all four corners to the same running
-   state (nbias within 8 uV, vsh within 10 uV of the power deck's). With no leakage at ff_hot the
+   state (nbias within 8 uV, vsh within 11 uV of the power deck's). With no leakage at ff_hot the
    deck converged without nodesets in 13.4 s to vsh 0.485 V and out 3.059 V, the state the leakage
    sweep reaches by continuation, not the railed state. With no leakage at tt it still failed
    every method, with the nodesets too (gmin and source stepping failed), and the transient op
