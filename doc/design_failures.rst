@@ -306,3 +306,68 @@ Planted fault's layout build broken by a second build
    one removed the other's file. Fix: the layout target runs both KLayout calls with a temporary
    directory of its own (TMPDIR), which the PCell library follows, and removes it afterwards.
 
+
+Slow factorisation at -40 C: floating metal in the drawn charge amplifier (R31)
+   The extracted charge amplifier has 84 nets of floating metal (nets that touch only wiring
+   capacitors), and signoff ties each to ground through 1e15 Ohm (Rfloat). Their conductance,
+   1e-15 S, is below ngspice's absolute pivot threshold (pivtol, 1e-13), so the sparse solver refuses
+   them as pivots when it orders the matrix, and the order it falls back to fills in badly. At -40
+   C the channel's MOS-only nodes fall below that threshold too at the zero-current start, where
+   the first ordering is made, so the fill grows with the cold. Idle pulse deck (power bench's
+   sources, 11 us, 20 ns steps, nodesets, default solver, same 558 time points and 1114 transient
+   iterations in every run):
+
+   ============================  =======  ========  ============  ================
+   run                           time     fill-in   factor (all)  factor (tran)
+   ============================  =======  ========  ============  ================
+   tt                            31.8 s   23756     13.7 s        4.06 s
+   tt, floating metal tied       15.2 s   7808      2.87 s        1.01 s
+   ss_cold                       155.3 s  51490     118.5 s       37.0 s
+   ss_cold, floating metal tied  33.8 s   18046     16.6 s        3.86 s
+   ============================  =======  ========  ============  ================
+
+   "Tied" is the extracted netlist with each Rfloat at 1 Ohm, as the metal would be if drawn to
+   vss. Every printed node (vsh, out, vref_in, vbl, hold, nbias, bgo, vthr) agreed to 1 nV at
+   ss_cold and 10 nV at tt. Diagnostic runs to 1 us at ss_cold found the same: pivtol 1e-20 gave a
+   fill-in of 5482, rshunt 1e12 5438, 1 TOhm on every one of the 554 named nodes 5397, 1 TOhm on
+   the 84 floating nets alone 18046, on the 304 charge amplifier nodes 19168, and on the other
+   blocks' 250 nodes alone the run had not finished after several minutes and was stopped. Flushing
+   denormals to zero changed little (94 s of factorisation against 118 s), so the time is fill-in,
+   not slow arithmetic. Proposed fix, in the charge amplifier's layout (not this helper's files):
+   draw every floating metal piece to vss, or leave it out, so that no Rfloat remains; check that
+   the extracted netlist has no Rfloat line. The rest of the gap between ss_cold and tt (33.8 s
+   against 15.2 s, fill-in 18046 against 7808) is spread over MOS-only nodes of several blocks; 1
+   TOhm on groups of them moved the fill-in between 8707 and 31763 without a single node standing
+   out.
+
+KLU against the default solver (R39)
+   Pulse bench at ss_cold, 80 fC event, nodesets in place: the default solver took 14 min 45 s
+   (signoff sim) and KLU 105 s (ngspice alone), with 7082 and 7086 time points. Both printed gain
+   17.674 mV/fC and gain code 0; test gain 16.7425 against 16.7426, large gain 16.74987 against
+   16.74986, peaking 2.76195 against 2.76194 us, undershoot 0.03054 against 0.03029 %, tail
+   0.0878 against 0.0880 %, hold error 6.358 against 6.361 mV, pz excursion 72.2864 against
+   72.2867 %, baseline 0.4261284 against 0.4261273 V. KLU printed singular-matrix warnings (pd_ina,
+   vbl, the peak level shifter's latch, an internal PSP node) on its way to the same operating
+   point. Trim search at ss_cold with --samples 0 (--samples 1 is refused): KLU gave the same
+   calibration (16.74 mV/fC) and searched code (12, done at 17.53 us) as the default solver, then
+   failed the operating point of the code 8 threshold deck (gmin and source stepping, then
+   "timestep too small" in the bandgap's pnpMPA). The default solver got through code 8 (every
+   bisection step fired: disc_max 1.081 V down to 1.002 fC) and failed the same way on the code
+   12 deck after 29 min. No bench is switched to KLU: the trim search does not run to the end
+   with it, and not with the default solver either at ss_cold (open, R29).
+
+Operating point without nodesets (R32)
+   The beta multiplier's start-up (XMS3 always on, lifting kick while nbias is low) and the
+   bandgap's (XMS6 on nbias pulling kickbg low while no leg current lifts it) both conduct in the
+   zero-current state, so they already act at DC. Operating points without the nodesets, default
+   solver: the power deck (the pulse bench's sources at t = 0) converged at tt, ss_cold, ss_hot
+   and ff_hot, at ss_cold in 109 s through dynamic gmin stepping; at tt, ss_hot and ff_hot every
+   printed node equals the nodeset solution within 6 nV. The kick, linearity, ripple, headroom
+   and leakage decks' first operating points converged at all four corners to the same running
+   state (nbias within 8 uV, vsh within 11 uV of the power deck's). With no leakage at ff_hot the
+   deck converged without nodesets in 13.4 s to vsh 0.485 V and out 3.059 V, the state the leakage
+   sweep reaches by continuation, not the railed state. With no leakage at tt it still failed
+   every method, with the nodesets too (gmin and source stepping failed), and the transient op
+   stopped in the bandgap's pnpMPA after 7 min 52 s, so the nodesets are not what that case
+   lacks. A power-up transient (supplies ramped from 0 in 20 us, no leakage, uic, KLU) at ff_hot
+   had not reached 100 us after 24 min and was stopped; the ss_cold one was not run.
