@@ -26,7 +26,7 @@ rreset reset_src reset 50
 * gain code 4; the fit's slope does not enter the nonlinearity
 .include gain_code.inc
 
-xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
+xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain3 gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
 .include operating_point.inc
 caout aout 0 2p

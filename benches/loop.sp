@@ -28,7 +28,7 @@ Ileak in 0 1n
 Iinj 0 in dc 0 ac 1
 Rtest test 0 50
 Xcsa in test out pz vref_in vdd vdd 0 ib_csa ib_sf ib_reset csa
-Xsh pz vref_in vbl vsh vdd 0 0 vdd 0 ib_sh shaper
+Xsh pz vref_in vbl vsh vdd 0 0 0 vdd 0 ib_sh shaper
 
 * open loop copy, out held at AC ground
 Cdet2 in2 0 30p
@@ -36,7 +36,7 @@ Ileak2 in2 0 1n
 Iinj2 0 in2 dc 0 ac 1
 Rtest2 test2 0 50
 Xcsa2 in2 test2 out2 pz2 vref_in2 vdd vdd 0 ib_csa2 ib_sf2 ib_reset2 csa
-Xsh2 pz2 vref_in2 vbl2 vsh2 vdd 0 0 vdd 0 ib_sh2 shaper
+Xsh2 pz2 vref_in2 vbl2 vsh2 vdd 0 0 0 vdd 0 ib_sh2 shaper
 Cbreak out2 0 1
 
 .control

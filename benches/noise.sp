@@ -25,7 +25,7 @@ Rtest testsource test 50
 
 * channel front end
 Xcsa in test out pz vref_in vdd vdd 0 ib_csa ib_sf ib_reset csa
-Xsh pz vref_in vbl vsh vdd 0 0 vdd 0 ib_sh shaper
+Xsh pz vref_in vbl vsh vdd 0 0 0 vdd 0 ib_sh shaper
 
 * rppd noise check, a lone resistor and a copy carrying 1 uA for its value
 Xrcheck rcheck 0 0 rppd w=1u l=100u b=0

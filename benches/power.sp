@@ -20,7 +20,7 @@ rreset logic_high reset 1k
 * gain code 4
 .include gain_code.inc
 
-xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
+xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain3 gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
 .include operating_point.inc
 

@@ -17,7 +17,7 @@ vref1 vref1 0 dc {vdd-0.66} ac 1
 xcpz1 csa1 pz1 cap_cmim w=44.5u l=44.5u
 vcsa1 csa1 0 0
 ipz1 0 pz1 10n
-xsh1 pz1 vref1 vbl vsh1 vdd 0 0 vdd 0 ib_sh1 shaper
+xsh1 pz1 vref1 vbl vsh1 vdd 0 0 0 vdd 0 ib_sh1 shaper
 xcwsh1 vsh1 0 cparasitic c=20f
 csh1load vsh1 0 0.1p
 
@@ -27,7 +27,7 @@ vbl2 vbl2 vbl_b2 dc 0 ac 1
 xcpz2 csa2 pz2 cap_cmim w=44.5u l=44.5u
 vcsa2 csa2 0 0
 ipz2 0 pz2 10n
-xsh2 pz2 vref2 vbl2 vsh2 vdd 0 0 vdd 0 ib_sh2 shaper
+xsh2 pz2 vref2 vbl2 vsh2 vdd 0 0 0 vdd 0 ib_sh2 shaper
 xcwsh2 vsh2 0 cparasitic c=20f
 csh2load vsh2 0 0.1p
 
@@ -72,7 +72,7 @@ xcsa9 in9 test9 out9 pz9 vref9 vdd vdd 0 ib_csa9 ib_sf9 ib_reset9 csa
 cstrip9 in9 vdd 30p
 ileak9 in9 0 1n
 rtest9 test9 0 50
-xsh9 pz9 vref9 vbl9 vsh9 vdd 0 0 vdd 0 ib_sh9 shaper
+xsh9 pz9 vref9 vbl9 vsh9 vdd 0 0 0 vdd 0 ib_sh9 shaper
 iref9 0 xcsa9.vreffilter dc 0 ac 1
 
 .control

@@ -39,7 +39,7 @@ vgain1 gain1_src 0 {{gain_bit1*vddd}}
 rg1 gain1_src gain1 1k
 vgain0 gain0_src 0 {{gain_bit0*vddd}}
 rg0 gain0_src gain0 1k
-xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
+xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain3 gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include {ROOT / 'circuits/channel.spice'}
 .include {ROOT / 'benches/operating_point.inc'}
 caout aout 0 2p

@@ -1,9 +1,9 @@
 * channel: analog blocks and level shifters of one readout channel
-.subckt channel in test aout trim3 trim2 trim1 trim0 trim_mode gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss
+.subckt channel in test aout trim3 trim2 trim1 trim0 trim_mode gain3 gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss
 
 * analog chain
 xcsa in test out pz vref_in vdd_in vdd vss ib_csa ib_sf ib_reset csa
-xshaper pz vref_in vbl vsh gain2_hv gain1_hv gain0_hv vdd vss ib_sh shaper
+xshaper pz vref_in vbl vsh gain3_hv gain2_hv gain1_hv gain0_hv vdd vss ib_sh shaper
 xdisc vsh vbl vthr iref_disc trim_mode_hv disc_hv vdd vss ib_disc discriminator
 xdac trim3_hv trim2_hv trim1_hv trim0_hv vthr iref_dac vdd vss trim_dac
 xpd vsh hold aout write_hv read_hv reset_hv peak_hv vbl vdd vss ib_pd peak_detector
@@ -19,6 +19,7 @@ xup3 trim3 trim3_hv vdd vddd vss level_up
 xup2 trim2 trim2_hv vdd vddd vss level_up
 xup1 trim1 trim1_hv vdd vddd vss level_up
 xup0 trim0 trim0_hv vdd vddd vss level_up
+xupgain3 gain3 gain3_hv vdd vddd vss level_up
 xupgain2 gain2 gain2_hv vdd vddd vss level_up
 xupgain1 gain1 gain1_hv vdd vddd vss level_up
 xupgain0 gain0 gain0_hv vdd vddd vss level_up
