@@ -20,7 +20,7 @@ vread read_src 0 pwl 0 0 33u 0 33.001u {vddd} 33.3u {vddd} 33.301u 0 48u 0 48.00
 rread read_src read_done 50
 cread read_done 0 10f
 
-* gain code 4, static
+* gain code 8, static
 .include gain_code.inc
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain3 gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel

@@ -25,7 +25,7 @@ rread read_src read 50
 vreset reset_src 0 pwl 0 {vddd} 30u {vddd} 30.001u 0 40u 0 40.001u {vddd}
 rreset reset_src reset 50
 
-* gain code 4
+* gain code 8
 .include gain_code.inc
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain3 gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel

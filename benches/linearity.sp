@@ -23,7 +23,7 @@ rread read_src read 50
 vreset reset_src 0 pwl 0 {vddd} 1.3u {vddd} 1.301u 0
 rreset reset_src reset 50
 
-* gain code 4; the fit's slope does not enter the nonlinearity
+* gain code 8; the fit's slope does not enter the nonlinearity
 .include gain_code.inc
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain3 gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel

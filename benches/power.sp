@@ -17,7 +17,7 @@ rwrite 0 write 1k
 rread 0 read 1k
 rreset logic_high reset 1k
 
-* gain code 4
+* gain code 8
 .include gain_code.inc
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain3 gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel

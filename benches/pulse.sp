@@ -38,33 +38,36 @@ cpeak peak 0 5f
 
 .tran 20n 112u
 .control
-* Calibration: the strip's 20 fC at gain code 4, then the code nearest 20 mV/fC at about 3 % a
+* Calibration: the strip's 20 fC at gain code 8, then the code nearest 20 mV/fC at about 2 % a
 * step (a higher code lowers the gain).
 tran 20n 20u
-meas tran base4 avg v(xchan.vsh) from=11u to=12u
-meas tran peak4 max v(xchan.vsh) from=12u to=20u
-meas tran charge4 integ i(vstrip) from=11.9u to=13u
-let gain_code4_mv_fc = (peak4 - base4)/(charge4*1e15)*1e3
-let code = 4 + floor((gain_code4_mv_fc/20 - 1)/0.03 + 0.5)
-if code > 7
-  let code = 7
+meas tran base8 avg v(xchan.vsh) from=11u to=12u
+meas tran peak8 max v(xchan.vsh) from=12u to=20u
+meas tran charge8 integ i(vstrip) from=11.9u to=13u
+let gain_code8_mv_fc = (peak8 - base8)/(charge8*1e15)*1e3
+let code = 8 + floor((gain_code8_mv_fc/20 - 1)/0.02 + 0.5)
+if code > 15
+  let code = 15
 end
 if code < 0
   let code = 0
 end
-let bit2 = floor(code/4)
-let bit1 = floor(code/2) - 2*bit2
+let bit3 = floor(code/8)
+let bit2 = floor(code/4) - 2*bit3
+let bit1 = floor(code/2) - 2*floor(code/4)
 let bit0 = code - 2*floor(code/2)
-* The code is written at 0.2 us, after an operating point at code 4, as a register would be after
+* The code is written at 0.2 us, after an operating point at code 8, as a register would be after
 * power-up, and the events wait 12 us for the shaper to settle.
 let logic = @vlogic[dc]
+let level3 = bit3*logic
 let level2 = bit2*logic
 let level1 = bit1*logic
 let level0 = bit0*logic
-alter @vgain2[pwl] = [ 0 $&logic 0.2u $&logic 0.21u $&level2 ]
+alter @vgain3[pwl] = [ 0 $&logic 0.2u $&logic 0.21u $&level3 ]
+alter @vgain2[pwl] = [ 0 0 0.2u 0 0.21u $&level2 ]
 alter @vgain1[pwl] = [ 0 0 0.2u 0 0.21u $&level1 ]
 alter @vgain0[pwl] = [ 0 0 0.2u 0 0.21u $&level0 ]
-set calibration_gain = $&gain_code4_mv_fc
+set calibration_gain = $&gain_code8_mv_fc
 set calibrated_code = $&code
 destroy all
 
@@ -103,7 +106,7 @@ let large_gain_mv_fc = (large_peak - large_baseline)/(large_charge*1e15)*1e3
 let strip_charge_fc = strip_charge*1e15
 let test_charge_fc = test_charge*1e15
 let large_charge_fc = large_charge*1e15
-let gain_code4_mv_fc = $calibration_gain
+let gain_code8_mv_fc = $calibration_gain
 let gain_code = $calibrated_code
 * Undershoot is the lowest point of vsh below its baseline from the 80 fC peak onward, as a share
 * of the peak. A negative value is a tail that stays above the baseline.
@@ -112,7 +115,7 @@ let tail_7tp_pct = (tail_level - large_baseline)/(large_peak - large_baseline)*1
 let hold_error_mv = abs(large_held - large_peak)*1e3
 * pz excursion during the 80 fC edge, as a share of the charge amplifier's step
 let pz_excursion_pct = max(pz_high - pz_rest, pz_rest - pz_low)/(out_step - out_rest)*100
-print gain_code4_mv_fc gain_code gain_mv_fc test_gain_mv_fc large_gain_mv_fc strip_charge_fc test_charge_fc large_charge_fc
+print gain_code8_mv_fc gain_code gain_mv_fc test_gain_mv_fc large_gain_mv_fc strip_charge_fc test_charge_fc large_charge_fc
 print peaking_us undershoot_pct tail_7tp_pct hold_error_mv pz_excursion_pct baseline
 .endc
 .end

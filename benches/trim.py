@@ -22,7 +22,7 @@ FEMTOCOULOMB_STEP = 5e-3            # volts on 200 fF for 1 fC
 BISECTION_STEPS = 8                 # 2.5 fC / 256, about 0.01 fC
 LOGIC_HALF = 0.55
 
-GAIN_STEP = 0.03                    # gain change per gain code step, a higher code lowers the gain
+GAIN_STEP = 0.02                    # gain change per gain code step, a higher code lowers the gain
 
 
 def test_edge(step):
@@ -33,6 +33,8 @@ def test_edge(step):
 CHANNEL = f"""
 .include {ROOT / 'benches/board.inc'}
 rtest test_src test 50
+vgain3 gain3_src 0 {{gain_bit3*vddd}}
+rg3 gain3_src gain3 1k
 vgain2 gain2_src 0 {{gain_bit2*vddd}}
 rg2 gain2_src gain2 1k
 vgain1 gain1_src 0 {{gain_bit1*vddd}}
@@ -151,7 +153,7 @@ def threshold(code, gain_code):
 
 def write_deck(name, body, gain_code):
     deck = RUN / f"{name}.sp"
-    bits = " ".join(f"gain_bit{bit}={gain_code >> bit & 1}" for bit in range(3))
+    bits = " ".join(f"gain_bit{bit}={gain_code >> bit & 1}" for bit in range(4))
     deck.write_text(f"* trim {name}\n.include {HEADER}\n.include {NETLIST}\n.include {STANDARD_CELLS}\n"
                     f".param {bits}\n{CHANNEL}\n{body}\n")
     return deck
@@ -182,17 +184,17 @@ def main():
     logic = RUN / "channel_logic.vvp"
     logic.unlink(missing_ok=True)
     logic.symlink_to(ROOT / "build/logic/channel_logic.vvp")
-    calibration = re.search(r"(?m)^calibration_gain\s+(\S+)", simulate("calibration", CALIBRATION, 4))
+    calibration = re.search(r"(?m)^calibration_gain\s+(\S+)", simulate("calibration", CALIBRATION, 8))
     if not calibration:
         sys.exit("the calibration printed no gain")
-    gain_code4 = float(calibration[1])
-    gain_code = min(7, max(0, 4 + round((gain_code4 / 20 - 1) / GAIN_STEP)))
+    gain_code8 = float(calibration[1])
+    gain_code = min(15, max(0, 8 + round((gain_code8 / 20 - 1) / GAIN_STEP)))
     found = re.search(r"(?m)^searched_code\s+(\S+)", simulate("search", SEARCH, gain_code))
     if not found:
         sys.exit("the search printed no code")
     code = int(round(float(found[1])))
     thresholds = {each: threshold(each, gain_code) for each in {code, 8}}
-    print(f"gain_code4_mv_fc = {gain_code4:.3f}")
+    print(f"gain_code8_mv_fc = {gain_code8:.3f}")
     print(f"gain_code = {gain_code}")
     print(f"trim_code = {code}")
     print(f"threshold_fc = {thresholds[code]:.4f}")

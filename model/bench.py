@@ -63,7 +63,7 @@ ipz 0 pz dc 0
 xbias ib_csa ib_sf ib_reset ib_sh ib_disc ib_pd iref_disc iref_dac vbl vdd vss bias
 xcsa in test out pz_csa vref_in vdd_in vdd vss ib_csa ib_sf ib_reset csa
 vpz pz_csa pz 0
-xshaper pz vref_in vbl vsh gain2 gain1 gain0 vdd vss ib_sh shaper
+xshaper pz vref_in vbl vsh gain3 gain2 gain1 gain0 vdd vss ib_sh shaper
 xdisc vsh vbl vthr iref_disc trim_mode disc_hv vdd vss ib_disc discriminator
 xdac trim3 trim2 trim1 trim0 vthr iref_dac vdd vss trim_dac
 xpd vsh hold aout write read reset peak_hv vbl vdd vss ib_pd peak_detector
@@ -73,8 +73,9 @@ xcwin in vss cparasitic c=30f
 xcwpz pz vss cparasitic c=20f
 xcwref vref_in vss cparasitic c=30f
 
-* static controls at the high-voltage side: gain code 4, trim code 8, event mode, reset
-rgain2 vdd gain2 1k
+* static controls at the high-voltage side: gain code 8, trim code 8, event mode, reset
+rgain3 vdd gain3 1k
+rgain2 vss gain2 1k
 rgain1 vss gain1 1k
 rgain0 vss gain0 1k
 rtrim3 vdd trim3 1k
@@ -206,18 +207,18 @@ def analyse():
     # nonlinearity, trim and calibration
     charges = np.array([2, 5, 10, 20, 40, 60, 80], float)
     inl = model.inl_percent(charges * 1e-15)
-    gain_code4 = model.gain_mv_fc()
-    code, trimmed_gain = channel.gain_code(gain_code4)
+    gain_code8 = model.gain_mv_fc()
+    code, trimmed_gain = channel.gain_code(gain_code8)
     noise_mv = model.enc(STRIP_PF * 1e-12) * channel.ELECTRON * 1e15 * trimmed_gain
     trims = {samples: channel.trim_residual(trimmed_gain, noise_mv, samples) for samples in (1, 31)}
-    calibration = channel.calibration_error(model, trimmed_gain / gain_code4, noise_mv)
+    calibration = channel.calibration_error(model, trimmed_gain / gain_code8, noise_mv)
     fwhm = channel.americium_fwhm_kev(model.enc(STRIP_PF * 1e-12))
 
     figures = {
         "peak_error_pct": abs(worst_error),
         **{f"peak_error_{name}_pct": value for name, value in errors.items()},
         "transistor_gain_mv_fc": events[0]["amplitude_v"] / events[0]["charge_fc"] * 1e3,
-        "model_gain_mv_fc": gain_code4,
+        "model_gain_mv_fc": gain_code8,
         "transistor_peaking_us": events[0]["peaking_us"],
         "model_peaking_us": model.peaking_time() * 1e6,
         "noise_slope_e_pf": slope,
@@ -240,8 +241,7 @@ def analyse():
     broken = [name for name, value in figures.items() if not np.isfinite(value)]
     if broken:
         sys.exit(f"the model gave no number for {', '.join(broken)}")
-    print(f"note: worst peak error at the {worst_event} event; gain code {code} is the designed trim, "
-          "which this shaper does not have yet")
+    print(f"note: worst peak error at the {worst_event} event; gain code {code} is the model's trim")
 
     record = {"corner": CORNER, "figures": figures, "events": events,
               "enc_model": {str(key): value for key, value in enc.items()},

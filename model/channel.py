@@ -347,15 +347,15 @@ class Channel:
                 "peak_per_charge": self.peak_per_charge, "peak_time": self.peak_time}
 
 
-# Gain trim: 3-bit code, about 3 % a step, code 4 nominal, a higher code lowers the gain
+# Gain trim: 4-bit code, about 2 % a step, code 8 nominal, a higher code lowers the gain
 
-GAIN_STEP = 0.03
+GAIN_STEP = 0.02
 GAIN_TARGET = 20.0
 
 
-def gain_code(gain_code4):
-    code = int(np.clip(4 + round((gain_code4 / GAIN_TARGET - 1) / GAIN_STEP), 0, 7))
-    return code, gain_code4 / (1 + GAIN_STEP * (code - 4))
+def gain_code(gain_code8):
+    code = int(np.clip(8 + round((gain_code8 / GAIN_TARGET - 1) / GAIN_STEP), 0, 15))
+    return code, gain_code8 / (1 + GAIN_STEP * (code - 8))
 
 
 # Threshold trim
