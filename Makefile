@@ -4,7 +4,7 @@ BUILD := build/logic
 RTL   := rtl/channel_logic.sv
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all setup cosim logic-bench flow channel test signoff undershoot-mismatch leakage-sweep crossings model-plots datasheet-plots
+.PHONY: all setup cosim logic-bench flow channel test signoff undershoot-mismatch leakage-sweep shaper-folded crossings model-plots datasheet-plots
 
 all: cosim layout
 
@@ -61,6 +61,12 @@ undershoot-mismatch: setup cosim layout
 leakage-sweep: layout
 	status=0; for corner in tt ss_cold ss_hot ff_hot; do \
 	signoff sim benches/leakage.toml leakage --corner $$corner --out build/leakage/$$corner || status=1; \
+	done; exit $$status
+
+# the folded-cascode shaper at five gain codes behind the charge amplifier, at each corner, outside CI
+shaper-folded: layout
+	status=0; for corner in tt ss_cold ss_hot ff_hot; do \
+	signoff sim benches/shaper_folded.toml shaper_folded_codes --corner $$corner -j 1 --out build/shaper_folded/$$corner || status=1; \
 	done; exit $$status
 
 # model bench at each corner, one at a time, then the model's plots in doc/plots from those runs

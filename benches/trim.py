@@ -196,7 +196,7 @@ def main():
         sys.exit("the search printed no code")
     code = int(round(float(found[1])))
     thresholds = {each: threshold(each, gain_code) for each in {code, 8}}
-    print(f"calibration_gain_mv_fc = {calibration_gain:.3f}")
+    print(f"gain_code{CALIBRATION_CODE}_mv_fc = {calibration_gain:.3f}")
     print(f"gain_code = {gain_code}")
     print(f"trim_code = {code}")
     print(f"threshold_fc = {thresholds[code]:.4f}")

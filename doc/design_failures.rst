@@ -247,7 +247,50 @@ Folded-cascode shaper not taken in
    trim moves stage 2's C1 and C2 against each other. Single 0.5 um pieces in the divider and R1
    gave 4.3 of 6.9 mV rms of baseline spread, so those resistors are wider pieces of one geometry.
    A follower carrying the divider current put pz 15 to 20 mV off vref_in, so the buffer has two
-   stages (4 pF and 12 kOhm of compensation).
+   stages (4 pF and 12 kOhm of compensation). The channel now holds this shaper again, rebuilt
+   from that version with a 4-bit gain trim and the changes in the notes that follow.
+
+Shaper bias filters of 4 MOhm
+   The folded-cascode shaper of Revision 2 first filtered its bias gate lines with 4 MOhm chains.
+   The whole channel's operating point then gave NaN on every node from the first iteration. With
+   the peak detector or the discriminator removed it converged even with 4 MOhm, so the cause was
+   not proven. Fix: 2 MOhm with 72 pF, as in the charge amplifier, which keeps the corner below
+   1.6 kHz.
+
+Shaper nMOS cascodes in triode at ff_hot
+   The first folded-cascode mirrors had nMOS cascodes, which sat at -0.09 to +0.04 V of saturation
+   margin at ff_hot, because the output device's gate is only 0.59 V above vss there. Fix: simple
+   long mirrors. The pMOS loads of stage 1 and the buffer then sat at +0.04 and +0.03 V at ff_hot
+   at rest, before the mirror change, and have not been run at ff_hot since.
+
+Peaking over the gain codes
+   The gain trim moves binary pieces of C1 against binary pieces of C2, which cannot hold their
+   product fixed: it bows by about 5 % at mid-code, and the stage's Q moves with it. Over the 16
+   codes the peaking spreads from 1.980 to 2.006 us (1.3 %) at tt against the 0.3 % aimed at,
+   within the 5 % that the peaking needs. Not fixed: a decode that keeps the product fixed (a
+   thermometer code on the top bits) with Q centred near 0.5 is the next step.
+
+Back end noise through vbl
+   Stage 2's copy network carries vbl to vsh one to one, so the bias cell's vbl and bandgap chain
+   gives 184 e of the back end's 235 e at ff_hot (noise bench, folded-cascode shaper), against
+   150 e. Stage 2's amplifier devices add about 79 e more. Not fixed: an RC below 1.6 kHz between
+   the bias cell's vbl reference and its vbl buffer is the next step.
+
+Folded-cascode shaper's operating point in the channel
+   With the folded-cascode shaper in the channel the pulse bench found its operating point at tt
+   with the bias cores' nodesets and the default solver (gain 19.93 mV/fC at code 8, peaking
+   2.007 us, undershoot 0.028 %). Without the nodesets, gmin and source stepping failed at ss_hot
+   and ff_hot, and ss_hot went on from ngspice's 10 us transient fallback, which cannot settle the
+   shaper's 144 us bias filters. With KLU the operating point failed at all four corners, with
+   the nodesets too (singular matrices at internal PSP nodes and at stage 2's resistor pieces,
+   then NaN on every node). Shaper nodesets given relative to vdd did not help. In its own bench
+   behind the charge amplifier at tt (make shaper-folded), codes 0, 4 and 12 found the running
+   state (23.79, 21.68 and 18.43 mV/fC per input charge, peaking 2.08 to 2.11 us, baseline
+   425.46 mV), but codes 8 and 15 ended, after gmin stepping failed, in a state with stage 2's
+   mirror gate at 6 mV and vsh at 85 to 102 mV. That points at a zero-current state of stage 2's
+   mirror, which needs a start-up of its own. Not fixed: the
+   shaper stays out of the channel as its own cell, with make shaper-folded as its bench, until
+   the channel finds its operating point with it at every corner.
 
 Charge integration step
    With the benches' 20 ns maximum step, integrating the current into Ctest over its 10 ns edge
@@ -307,9 +350,8 @@ Planted fault's layout build broken by a second build
    directory of its own (TMPDIR), which the PCell library follows, and removes it afterwards.
 
 
-Slow factorisation at -40 C: floating metal in the drawn charge amplifier (R31)
-   The extracted charge amplifier has 84 nets of floating metal (nets that touch only wiring
-   capacitors), and signoff ties each to ground through 1e15 Ohm (Rfloat). Their conductance,
+Slow factorisation at -40 C: floating nets in the extracted charge amplifier (R31)
+   The extracted charge amplifier has 84 nets that touch only wiring capacitors, and signoff ties each to ground through 1e15 Ohm (Rfloat). Their conductance,
    1e-15 S, is below ngspice's absolute pivot threshold (pivtol, 1e-13), so the sparse solver refuses
    them as pivots when it orders the matrix, and the order it falls back to fills in badly. At -40
    C the channel's MOS-only nodes fall below that threshold too at the zero-current start, where
@@ -326,18 +368,20 @@ Slow factorisation at -40 C: floating metal in the drawn charge amplifier (R31)
    ss_cold, floating metal tied  33.8 s   18046     16.6 s        3.86 s
    ============================  =======  ========  ============  ================
 
-   "Tied" is the extracted netlist with each Rfloat at 1 Ohm, as the metal would be if drawn to
-   vss. Every printed node (vsh, out, vref_in, vbl, hold, nbias, bgo, vthr) agreed to 1 nV at
+   "Tied" is the extracted netlist with each Rfloat at 1 Ohm, a diagnostic run only. Every printed node (vsh, out, vref_in, vbl, hold, nbias, bgo, vthr) agreed to 1 nV at
    ss_cold and 10 nV at tt. Diagnostic runs to 1 us at ss_cold found the same: pivtol 1e-20 gave a
    fill-in of 5482, rshunt 1e12 5438, 1 TOhm on every one of the 554 named nodes 5397, 1 TOhm on
    the 84 floating nets alone 18046, on the 304 charge amplifier nodes 19168, and on the other
    blocks' 250 nodes alone the run had not finished after several minutes and was stopped. Flushing
    denormals to zero changed little (94 s of factorisation against 118 s), so the time is fill-in,
-   not slow arithmetic. Proposed fix, in the charge amplifier's layout (not this helper's files):
-   draw every floating metal piece to vss, or leave it out, so that no Rfloat remains; check that
-   the extracted netlist has no Rfloat line. The rest of the gap between ss_cold and tt (33.8 s
-   against 15.2 s, fill-in 18046 against 7808) is spread over MOS-only nodes of several blocks; 1
-   TOhm on groups of them moved the fill-in between 8707 and 31763 without a single node standing
+   not slow arithmetic. The 84 nets are one for each of the cell's 84 rppd pieces: each is named
+   at the lower end of a resistor's body, and Magic, which extracts the cell for signoff, puts the
+   body's capacitance on a node of the resistor device that it writes to the netlist only in its
+   T-model resistor mode, so the node keeps the capacitors and nothing else. It belongs to the
+   resistor as extracted, not to drawn metal, so no layout change was tried, and signoff's extraction and its 1e15 Ohm tie are not the project's to change, so
+   the item stays open in the pending list as a tool row. The rest of the gap between ss_cold and
+   tt (33.8 s against 15.2 s, fill-in 18046 against 7808) is spread over MOS-only nodes of
+   several blocks. 1 TOhm on groups of them moved the fill-in between 8707 and 31763 without a single node standing
    out.
 
 KLU against the default solver (R39)
@@ -370,4 +414,12 @@ Operating point without nodesets (R32)
    every method, with the nodesets too (gmin and source stepping failed), and the transient op
    stopped in the bandgap's pnpMPA after 7 min 52 s, so the nodesets are not what that case
    lacks. A power-up transient (supplies ramped from 0 in 20 us, no leakage, uic, KLU) at ff_hot
-   had not reached 100 us after 24 min and was stopped; the ss_cold one was not run.
+   had not reached 100 us after 24 min and was stopped; the ss_cold one was not run. With the
+   charge amplifier's compensation at 8.7 pF and its stiffer vref_in buffer (vref_in swing), the
+   pulse and linearity benches without nodesets found a state at ss_hot with vsh at 2.43 V that
+   held for the whole transient (gain 0.40 mV/fC), in a signoff run of the whole configuration,
+   while tt, ss_cold and ff_hot found the running state. With the nodesets back, the pulse bench
+   at ss_hot found no operating point at all (gmin and source stepping failed, then the transient
+   operating point stopped with "timestep too small"). Not fixed: the benches stay without the
+   nodesets, and the rows that the ss_hot state fails are pending. Whether that state is a second
+   stable state was not run down.

@@ -189,6 +189,86 @@ test that is not built yet; such items stand in the pending list.
        instead of 1 TOhm (see the design failures).
      - Every CI transient completes at every corner. The startup bench, without the nodeset,
        shows the cores starting by themselves.
+   * - R30
+     - Shaper stage 1's nMOS pair left saturation hot (-0.12 V at ff_hot), and the folded-cascode
+       shaper that held there was kept off main and lost.
+     - high
+     - A folded-cascode shaper (nMOS pairs, own reference buffer, class-A output, 4-bit gain trim
+       on C1 and C2) is on main as its own cell. It is not in the channel yet, because the whole
+       channel's operating point with it is not found by KLU at any corner, and with the default
+       solver gmin and source stepping fail at ss_cold, ss_hot and ff_hot, leaving only the
+       transient fallback (see the design failures).
+     - make shaper-folded (gain, peaking and baseline at five codes). Pending: every row at
+       ff_hot.
+   * - R31
+     - Matrix factorisation, not the circuit, set CI time: 130 s against 16.6 s for 11 us idle.
+     - high
+     - Traced to 84 nodes of the extracted charge amplifier, one for each rppd piece, that carry only
+       capacitors and are tied by signoff through 1e15 Ohm, under ngspice's pivot threshold.
+       They come from the extraction, not from drawn metal, so they stay open as a tool row.
+     - Idle runs with accounting (design failures). CI time in the README.
+   * - R32
+     - The operating point was found by guesses (nodesets on the bias cores).
+     - high
+     - Both bias cores' start-ups already conduct in the zero-current state. Six benches found
+       the running state without nodesets at every locked corner with the earlier charge
+       amplifier, and the no-leakage case at ff_hot converged to it. With the present charge
+       amplifier the pulse and linearity benches found a state with vsh at 2.43 V at ss_hot
+       without them, and none with them.
+     - Operating points without nodesets at four corners (design failures). Pending: that
+       state, the power-up transient and the no-leakage case at tt.
+   * - R33
+     - Gain per test charge reads about 5 % under gain per input charge.
+     - medium
+     - The pulse, trim and noise benches calibrate and measure on a current pulse of known area
+       out of the input. The pulse bench prints the gain per test charge beside it.
+     - Gain row at every corner.
+   * - R34
+     - The shaper and bias took 214 e of the ENC at ff_hot.
+     - high
+     - The noise post step puts every device in the front end or the back end, fails on a device
+       in neither, and prints both totals.
+     - Rows enc_front_end and enc_back_end, tests of the post step.
+   * - R35
+     - The undershoot figure hid the tail's sign.
+     - medium
+     - As R41.
+     - Undershoot row, as printed.
+   * - R36
+     - The two charge amplifier faults' layout builds broke each other.
+     - medium
+     - The layout target runs KLayout with its own TMPDIR.
+     - Both charge amplifier faults counted in one CI run.
+   * - R37
+     - Stage 2's output cannot sit at the baseline as a folded-cascode output.
+     - high
+     - The folded-cascode shaper ends in a class-A output with one nMOS under vsh.
+     - To come with that shaper in the channel (headroom bench at vsh 0.33 and 2.2 V).
+   * - R38
+     - The stage 1 reference buffer's offset reaches vsh five times over.
+     - medium
+     - In the folded-cascode shaper the same buffer drives stage 1's reference and the top of
+       stage 2's copy network.
+     - To come with that shaper in the channel (baseline spread over the trim samples).
+   * - R39
+     - KLU was to be compared where it agrees anyway.
+     - medium
+     - Compared on the 80 fC pulse and a trim search at ss_cold (first shaper): same figures on
+       the pulse, both solvers fail a threshold operating point. With the folded-cascode shaper
+       KLU found no operating point at any corner. No bench uses KLU.
+     - The comparison in the design failures.
+   * - R40
+     - The threshold residual needs the gain within 1.5 %, and the trim must reach +11 %.
+     - medium
+     - 3 bits cannot cover -12 % to +12 % at steps of at most 3 %, so the trim has 4 bits
+       (code 8 nominal, about 2 % a step). At tt it covers +19.5 % to -12.5 % around code 8.
+     - Gain row and the calibrated code at every corner, once that shaper is in the channel.
+   * - R41
+     - Three peaking times is still inside the pulse.
+     - low
+     - The undershoot is the signed minimum of vsh less its baseline from the 80 fC peak onward,
+       listed as printed, and the tail seven peaking times after the event is printed beside it.
+     - Undershoot row. The planted missing Mpz copy moves it.
    * - Case 1
      - The hold capacitor floated while the channel waited for an event.
      - high

@@ -63,7 +63,7 @@ ipz 0 pz dc 0
 xbias ib_csa ib_sf ib_reset ib_sh ib_disc ib_pd iref_disc iref_dac vbl vdd vss bias
 xcsa in test out pz_csa vref_in vdd_in vdd vss ib_csa ib_sf ib_reset csa
 vpz pz_csa pz 0
-xshaper pz vref_in vbl vsh gain2 gain1 gain0 vdd vss ib_sh shaper
+xshaper pz vref_in vbl vsh gain3 gain2 gain1 gain0 vdd vss ib_sh shaper
 xdisc vsh vbl vthr iref_disc trim_mode disc_hv vdd vss ib_disc discriminator
 xdac trim3 trim2 trim1 trim0 vthr iref_dac vdd vss trim_dac
 xpd vsh hold aout write read reset peak_hv vbl vdd vss ib_pd peak_detector
@@ -73,8 +73,9 @@ xcwin in vss cparasitic c=30f
 xcwpz pz vss cparasitic c=20f
 xcwref vref_in vss cparasitic c=30f
 
-* static controls at the high-voltage side: gain code 4, trim code 8, event mode, reset
-rgain2 vdd gain2 1k
+* static controls at the high-voltage side: gain code 8, trim code 8, event mode, reset
+rgain3 vdd gain3 1k
+rgain2 vss gain2 1k
 rgain1 vss gain1 1k
 rgain0 vss gain0 1k
 rtrim3 vdd trim3 1k

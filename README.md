@@ -10,8 +10,9 @@ current bias the channel. 1.2 V logic runs the trim search and the peak detector
 
 The input pMOS takes its source from its own supply pin, vdd_in, which carries no switched current, and the
 strip's capacitance and the test pulser return to that supply on the board side of its pad. Ctest turns
-each mV between the pulser's return and vdd_in into 0.2 fC at the input. The pins of a 3-bit gain code are
-in place, but this version's shaper does not use them yet.
+each mV between the pulser's return and vdd_in into 0.2 fC at the input. The pins of a 4-bit gain code are
+in place, but the channel's shaper does not use them yet. The folded-cascode shaper that does is a cell of
+its own (circuits/shaper_folded_cascode.spice), not yet in the channel.
 
 The dual cascode follows "Front-End ASIC for a Silicon Compton Telescope", Section II: a second cascode MD
 carries the full input current at about a third of the input width, so that the input pMOS's drain
@@ -39,7 +40,7 @@ cancellation.
 | test | input | 0 to vdd | test pulse through 200 fF; a falling step of 5 mV injects about 1 fC; the pulser returns to vdd_in on the board, as the strip does |
 | aout | output | 0.35 to 2.3 V | held amplitude while read is high |
 | trim3 to trim0, trim_mode | input | vddd | threshold code and search mode, from the logic |
-| gain2 to gain0 | input | vddd | static gain code through level shifters; not used by this version's shaper |
+| gain3 to gain0 | input | vddd | static gain code through level shifters; not used by this version's shaper |
 | write, read, reset | input | vddd | peak detector phases, from the logic |
 | disc, peak | output | vddd | discriminator and peak-found flags, to the logic |
 | vdd_in | supply | 3.0 to 3.6 V | input device and its replica only, its own pad |
@@ -55,78 +56,70 @@ because ngspice's devices are silent in a transient.
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml`, run by `.ci/run` on a clean clone of this
-tree, with the charge amplifier extracted from its layout and every other block on its schematic
-(estimated wire loads and junction areas). The corners are the locked ones: tt (3.3 V, 27 C), ss_cold
-(3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Charge is the integral of the current out of
-the test source into Ctest.
+The figures below come from `signoff run signoff/channel.toml` on this tree (RUN_NOTE), with the charge
+amplifier extracted from its layout and every other block on its schematic (estimated wire loads and
+junction areas). The shaper is the first channel's. The corners are the locked ones: tt (3.3 V, 27 C),
+ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Gain and ENC are per charge at the
+input, from a current pulse of known area out of the input. At ss_hot the pulse and linearity benches
+find a state with vsh at 2.43 V, so their figures there are not the channel's (see Known limitations).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Whole channel: trims, shapes, fires at 1 fC, holds the peak | pass | pass | not finished | search ends at code 15 | search ends at code 15 | pending |
-| ENC at 30 pF (estimate from .noise) | at most 380 e | 370.0 | 349.7 | 423.8 | 441.6 | pending |
-| Gain at the shaper output | 18 to 22 mV/fC | 18.40 | 16.74 | 16.56 | 15.55 | pending |
-| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.093 | not finished | 0.380 | 1.757 | pending |
-| Linear range above baseline | at least 1.6 V | 1.997 | not finished | 1.962 | 0 | pending |
-| Undershoot after 80 fC | at most 1 % | 0.0044 | 0.0067 | 0 | 0 | met |
-| Charge amplifier loop phase margin, 30 pF | at least 55 deg | 76.0 | 74.5 | 76.8 | 73.5 | met |
-| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.098 of 18, 2 samples stopped in the bandgap's pnpMPA | | | | pending |
-| Threshold error before trim (printed) | | worst 0.696 of 18 | | | | |
-| Supply power, quiescent | at most 6 mW | 3.43 | | | | met |
+| Whole channel: trims, shapes, fires at 1 fC, holds the peak | pass | pass | not finished in 30 min | search ends at code 15 | search ends at code 15 | pending |
+| ENC at 30 pF (estimate from .noise) | at most 380 e | 357.3 | 340.0 | 409.7 | 428.0 | pending |
+| ENC of the front end (project row) | at most 340 e | 297.5 | 285.4 | 337.0 | 287.4 | met |
+| ENC of everything after it (project row) | at most 150 e | 197.8 | 184.7 | 233.0 | 317.1 | pending |
+| Gain per input charge | 18 to 22 mV/fC | 19.55 | 17.74 | state at 2.43 V | 16.53 | pending |
+| Gain per test charge (printed) | | 18.43 | 16.80 | | 15.32 | |
+| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.106 | not finished in 30 min | state at 2.43 V | 1.853 | pending |
+| Linear range above baseline | at least 1.6 V | 2.007 | not finished in 30 min | state at 2.43 V | 0 | pending |
+| Undershoot after 80 fC, signed | at most 1 % | 0.034 | 0.043 | not printed | 0.026 | pending |
+| Tail seven peaking times after 80 fC (printed) | | 0.012 % | -0.040 % | | 0.100 % | |
+| Charge amplifier loop phase margin, 30 pF | at least 55 deg | 85.9 | 85.5 | 86.3 | 87.4 | met |
+| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.126 of 19, sample 7 stopped in ngspice | | | | pending |
+| Threshold error before trim (printed) | | worst 0.644 of 19 | | | | |
+| Supply power, quiescent | at most 6 mW | 3.96 | | | | met |
 | Phase margin of every other loop | at least 45 deg | 61.9 | 63.4 | 62.2 | 60.4 | met |
 | Core current after a slow supply ramp, -40 and 85 C | at least 1 uA | 2.40 | 2.16 | 2.16 | 2.69 | met |
-| Bandgap start-up current after the ramp (project row) | at most 10 nA | 0.0012 | 0.0005 | 0.0005 | 0.0032 | met |
-| Charge from a disc toggle or a peak detector phase (project row) | at most 0.02 fC | 0.0088 | 0.0063 | disc never toggles | disc never toggles | pending |
-| 1 mV of 100 kHz on vdd (project row) | at most 0.05 fC | 0.0156 | 0.0150 | 0.0339 | 0.179 | pending |
-| 1 mV of 100 kHz on vdd_in (project row) | at most 0.05 fC | 0.0260 | 0.0249 | 0.0327 | 0.151 | pending |
-| Peaking time (printed) | 2.0 us within 5 % at tt | 2.31 | 2.76 | 2.84 | 2.13 | not met |
-| Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.1 | 6.3 | 10.7 | 64.8 | missed |
+| Bandgap start-up current after the ramp (project row, nA) | at most 10 nA | 0.0012 | 0.0005 | 0.0005 | 0.0032 | met |
+| Charge from a disc toggle or a peak detector phase (project row) | at most 0.02 fC | 0.0087 | 0.0062 | no operating point | disc never toggles | pending |
+| 1 mV of 100 kHz on vdd (project row) | at most 0.05 fC | 0.0146 | 0.0142 | 0.0354 | 0.182 | pending |
+| 1 mV of 100 kHz on vdd_in (project row) | at most 0.05 fC | 0.0069 | 0.0071 | 0.0188 | 0.157 | pending |
+| vref_in swing during 80 fC (project row) | at most 1 mV | 0.883 | 0.755 | 5.11 | 0.977 | pending |
+| Peaking time (printed) | 2.0 us within 5 % at tt | 2.42 | 3.00 | | 2.24 | not met |
+| Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.1 | 6.4 | | 64.9 | missed |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | met |
 | Logic flow: route violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 77.42, 0.117 | | | | met |
-| Model against transistors on the shaped peak (model bench) | at most 2 % | 0.27 | 0.34 | 0.21 | 18.06 | pending |
-| Noise slope from the model (stretch) | at most 8 e/pF | 4.36 | 3.25 | 5.02 | 5.44 | met |
-| Americium line FWHM from the model (stretch, keV) | | 3.19 | 3.03 | 3.63 | 4.11 | printed |
+MODEL_ROWS
 
 `signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS (DRC, LVS and its
-loop phase margin after extraction). Of the planted faults, the compensation capacitor at a tenth of its area
-is caught by the phase margin row and the trim search's majority one sample short by the logic bench. The
-missing Mpz copy is listed as not counted: in this run its layout build failed, because the kit's PCell
-library writes a fixed file in /tmp and both charge amplifier faults built their layouts at once, and in the
-run before it raised undershoot to 1.61 % at tt and ss_cold and 1.19 % at ff_hot but found no operating point
-at ss_hot.
+loop phase margin after extraction). FAULTS_NOTE
 
-The figures above are from the run of commit 5957066, which took 52.5 minutes on 8 cores, against the 30
-minutes aimed at. Its channel configuration's rows took 50 minutes and its planted faults 2. At ss_cold the
-channel and linearity runs did not finish within their 30-minute time-out, and the trim samples that finished took
-6 to 12 minutes each. Commits after it change documents and signoff/pending, remove two gmin options
-that repeated the configuration's, and return the model bench's test pulser to vdd_in. After those two,
-`signoff sim` of the noise and model benches at tt gave 369.97 e and a peak error of 0.267 %, as in the run.
+CI_NOTE
 
 Known limitations of this version:
 
-- The whole channel's operating point is fragile with the charge amplifier extracted. The benches give the
-  bias cores a nodeset near their running state and hold hold and aout to ground with a switch that opens at
-  0.2 us (benches/operating_point.inc, benches/channel.sp). With these every CI bench found its operating
-  point; with the folded-cascode shaper, or with a resized stage 1 of this shaper, ngspice found none at some
-  corners (see the design failures).
 - The shaper is the first channel's. Its stage 1 input pair leaves saturation at the fast, hot corners, which
-  costs gain, nonlinearity and range there and lifts the hot baseline above the trim's reach, so the search
-  ends at code 15 at ss_hot and ff_hot. A folded-cascode shaper with a gain trim is built on the branch
-  shaper-folded-cascode but is not in the channel.
-- The gain code pins have no effect on this shaper.
-- ENC is over 380 e at the hot corners. After M1, Mf and the leakage, the largest terms are the shaper's own
-  bias mirror, its stage 2 resistors and their copy in stage 2's reference network.
+  costs gain, nonlinearity, range and supply rejection there and lifts the hot baseline above the trim's
+  reach, so the search ends at code 15 at ss_hot and ff_hot. The folded-cascode shaper with a 4-bit gain trim
+  is on main as its own cell (make shaper-folded) but not in the channel: with it the channel's operating
+  point fails at the slow and hot corners, and in its own bench two gain codes end in a zero-current state
+  of stage 2's mirror.
+- The gain code pins have no effect on this shaper, so the calibration picks a code that changes nothing.
+- At ss_hot the pulse and linearity benches find a state with vsh at 2.43 V without the bias cores'
+  nodesets, and with them the pulse bench finds no operating point. The channel, leakage and trim benches
+  keep the nodesets (benches/operating_point.inc).
+- ENC is over 380 e at the hot corners, and the back end (shaper, its bias and reference network, bias
+  cell) takes 184.7 to 317.1 e against its 150 e budget.
+- The drawn charge amplifier's extraction leaves a node with only capacitors on each of its 84 rppd
+  pieces, which slows ngspice's default solver, most at -40 C.
 - M1 runs at 430 to 650 uA over the corners (bandgap current over rppd, which moves 10 % with the resistor
   corner), against the plan's 600 uA within 10 %.
-- Mc leaves saturation at the 80 fC peak at ff_hot.
 - The held amplitude sits about 6 to 65 mV above the shaped peak, most at ff_hot, against the 3 mV goal. It is
-  not traced yet. In a scratch run at ff_hot with the hold node held at fixed levels, its leakage in read
-  was 17 pA and the read buffer's offset under 6 mV, which points at the write phase.
+  not traced yet.
 - The baseline at vsh moves by 74.8 mV for each nA of strip leakage at tt, and the threshold trim covers
-  0.70 to 1.23 nA at tt and no leakage at ff_hot (the leakage page, from `make leakage-sweep`).
-- The benches take charge as the integral of the current out of the test source. The extracted test track
-  has about 10 fF to the rails beside Ctest's 200 fF, so about 5 % of that charge never reaches the
-  input, and the gain per charge at the input is about 5 % above the printed figures.
+  0.70 to 1.23 nA at tt and no leakage at ff_hot (the leakage page, from `make leakage-sweep` on an earlier
+  tree).
 - The co-simulated logic is not in the power figure (the level shifters' 1.2 V supply is).
 
 ## Getting started
@@ -148,7 +141,8 @@ the logic's flow in doc/flow.rst), which the machine image provides like ngspice
 Three targets run outside CI and their results are recorded in doc/: `make undershoot-mismatch` runs the
 pulse bench over 20 mismatch samples at ss_cold, `make leakage-sweep` the baseline against strip leakage
 from 0 to 2 nA at every corner, and `make crossings` each block's shortest bench at four crossed corners
-(benches/crossings.toml).
+(benches/crossings.toml). `make shaper-folded` runs the folded-cascode shaper behind the charge amplifier at
+five gain codes and every corner.
 
 ## Sign-off
 
@@ -161,7 +155,7 @@ with its best figure and reason.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block (csa, shaper, discriminator, trim_dac, peak_detector, bias, level_up, level_down) and channel.spice, which joins them and holds the wire loads between blocks |
+| circuits/ | one SPICE subcircuit a block (csa, shaper, discriminator, trim_dac, peak_detector, bias, level_up, level_down), channel.spice, which joins them and holds the wire loads between blocks, and the folded-cascode shaper that is not in the channel yet |
 | layout/ | klayout.db script that draws the charge amplifier (`make layout` writes build/layout/csa.gds), and its picture |
 | benches/ | plain ngspice decks, one a bench of a configuration in `signoff/`, the board they share (board.inc, gain_code.inc), the trim bench and the measurement steps |
 | rtl/, tb/ | the trim search and event sequencer in SystemVerilog, its d_cosim wrapper, and its Icarus bench |
@@ -170,7 +164,7 @@ with its best figure and reason.
 | tests/ | pytest, with its own inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet and its plots (`make datasheet-plots`, `make model-plots`), design review table, design failures, the model, the logic's flow, the crossings run, the leakage sweep and the undershoot run over mismatch |
 
-The charge amplifier is drawn (doc/csa_layout.png, 587 by 454 um) and every channel bench simulates its
+The charge amplifier is drawn (doc/csa_layout.png, 693 by 454 um) and every channel bench simulates its
 extracted netlist. Its input pMOS is four groups of 15 fingers with the replica finger in the middle, and
 Mf, its replica and the ten Mpz copies share one array with dummies at both ends. `signoff/csa.toml` holds it
 to DRC, LVS and its loop phase margin on the block alone.
@@ -188,5 +182,8 @@ on every output at the operating point, which leaves the hold capacitor and aout
 bench and the trim bench hold each to ground through 100 MOhm until 0.2 us.
 
 Every bench feeds vdd, vdd_in and vddd through their own 2 Ohm pads and returns vss through 1 Ohm
-(benches/board.inc), and takes the test charge as the integral of the current into Ctest. The pulse and trim
-benches first run a 20 fC event at gain code 4 and then run at the code nearest 20 mV/fC.
+(benches/board.inc). The pulse, trim and noise benches take the gain per charge at the input from a current
+pulse of known area out of the input (2 uA for 10 ns is 20 fC), as the product calibrates on a line of known
+energy. The pulse and trim benches first run such a 20 fC pulse at gain code 8 and then run at the code
+nearest 20 mV/fC. The pulse bench also prints the gain per test charge, the integral of the current into
+Ctest.
