@@ -46,10 +46,10 @@ Pins
      - input
      - vddd
      - Peak detector phases, from the logic.
-   * - gain2 to gain0
+   * - gain3 to gain0
      - input
      - vddd
-     - Gain code. This version's shaper does not use it.
+     - Gain code, static. This version's shaper does not use it.
    * - vdd_in
      - supply
      - 3.0 to 3.6 V
@@ -93,10 +93,13 @@ Every bench feeds each supply through its own 2 Ohm pad and returns vss through 
 Results
 -------
 
-The figures come from ``signoff run signoff/channel.toml`` in the CI run of commit 5957066 on a clean
-clone. Transistor figures are from the schematics of every block but the charge amplifier, which is
-extracted from its layout. The model rows come from the model bench of the same run. The corners are
-tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C).
+The figures come from ``signoff run signoff/channel.toml`` in the CI run of commit a280516 on a
+clean clone, with the first shaper in the channel. Transistor figures are from the schematics of every block but the
+charge amplifier, which is extracted from its layout. Gain and ENC are per charge at the input, from
+a current pulse of known area out of the input. The model rows come from the model bench of the
+same run. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V,
+-40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). At ss_hot the pulse and linearity benches
+find a state with vsh at 2.43 V, so their figures there are not the channel's.
 
 .. list-table::
    :header-rows: 1
@@ -111,45 +114,69 @@ tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V
    * - Whole channel trims, shapes, fires at 1 fC and holds the peak
      - pass
      - pass
-     - not finished
+     - not finished in 30 min
      - search ends at code 15
      - search ends at code 15
    * - ENC at 30 pF, estimate from .noise (e)
      - at most 380
-     - 370.0
-     - 349.7
-     - 423.8
-     - 441.6
-   * - Gain per test charge (mV/fC)
+     - 357.3
+     - 340.0
+     - 409.7
+     - 428.0
+   * - ENC of the front end (e)
+     - at most 340
+     - 297.5
+     - 285.4
+     - 337.0
+     - 287.4
+   * - ENC of everything after the front end (e)
+     - at most 150
+     - 197.8
+     - 184.7
+     - 233.0
+     - 317.1
+   * - Gain per input charge (mV/fC)
      - 18 to 22
-     - 18.40
-     - 16.74
-     - 16.56
-     - 15.55
+     - 19.55
+     - 17.74
+     - state at 2.43 V
+     - 16.53
+   * - Gain per test charge (mV/fC)
+     - printed
+     - 18.43
+     - 16.80
+     -
+     - 15.32
    * - Integral nonlinearity of the held amplitude, 2 to 80 fC (%)
      - at most 0.5
-     - 0.093
-     - not finished
-     - 0.380
-     - 1.757
+     - 0.106
+     - not finished in 30 min
+     - state at 2.43 V
+     - 1.853
    * - Linear range above the baseline (V)
      - at least 1.6
-     - 1.997
-     - not finished
-     - 1.962
+     - 2.007
+     - not finished in 30 min
+     - state at 2.43 V
      - 0
-   * - Undershoot after 80 fC (%)
+   * - Undershoot after 80 fC, signed (%)
      - at most 1
-     - 0.0044
-     - 0.0067
-     - 0
-     - 0
+     - 0.034
+     - 0.043
+     - not printed
+     - 0.026
+   * - Tail seven peaking times after 80 fC (%)
+     - printed
+     - 0.012
+     - -0.040
+     -
+     - 0.100
    * - Charge amplifier loop phase margin at 30 pF (deg)
      - at least 55
-     - 76.0
-     - 74.5
-     - 76.8
-     - 73.5
+     - 85.9
+     - 85.5
+     - 86.3
+     - 87.4
    * - Phase margin of every other loop (deg)
      - at least 45
      - 61.9
@@ -164,59 +191,65 @@ tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V
      - 2.69
    * - Charge from a disc toggle or a peak detector phase (fC)
      - at most 0.02
-     - 0.0088
-     - 0.0063
-     - no toggle
+     - 0.0087
+     - 0.0062
+     - no operating point
      - no toggle
    * - 1 mV at 100 kHz on vdd, as input charge (fC)
      - at most 0.05
-     - 0.0156
-     - 0.0150
-     - 0.0339
-     - 0.179
+     - 0.0146
+     - 0.0142
+     - 0.0354
+     - 0.182
    * - 1 mV at 100 kHz on vdd_in, as input charge (fC)
      - at most 0.05
-     - 0.0260
-     - 0.0249
-     - 0.0327
-     - 0.151
+     - 0.0069
+     - 0.0071
+     - 0.0188
+     - 0.157
+   * - vref_in swing during an 80 fC event (mV)
+     - at most 1
+     - 0.883
+     - 0.755
+     - 5.11
+     - 0.977
    * - Peaking time (us)
      - 2.0 within 5 % at tt
-     - 2.31
-     - 2.76
-     - 2.84
-     - 2.13
+     - 2.42
+     - 3.00
+     -
+     - 2.24
    * - Held amplitude against the shaped peak (mV)
      - at most 3, stretch
      - 12.1
-     - 6.3
-     - 10.7
-     - 64.8
+     - 6.4
+     -
+     - 64.9
    * - Model against transistors, shaped peak (%)
      - at most 2
-     - 0.27
-     - 0.34
-     - 0.21
-     - 18.06
+     - fit failed
+     - 0.63
+     - 1.20
+     - 18.38
    * - ENC slope against input capacitance, model (e/pF)
      - at most 8, stretch
-     - 4.36
-     - 3.25
-     - 5.02
-     - 5.44
+     - no figure
+     - 3.32
+     - 5.14
+     - 5.67
    * - Americium 59.5 keV line FWHM, model (keV)
      - printed
-     - 3.19
-     - 3.03
-     - 3.63
-     - 4.11
+     - no figure
+     - 2.93
+     - 3.49
+     - 3.94
 
-At tt only, over 20 mismatch samples, the threshold after trim lay from 0.902 to 1.030 fC (worst
-error 0.098 fC against 0.12 fC) in the 18 samples that finished. Two samples stopped with "timestep
-too small" in the bandgap's bipolar, so the row stays open. Supply power at tt is 3.43 mW against
-6 mW. The logic bench found no failure and no unknown output after reset. The logic's flow routes
-with no violation, with a worst setup slack of 77.42 ns and a worst hold slack of 0.117 ns over the
-slow and fast corners with a 5 % derate.
+At tt only, over 20 mismatch samples, the threshold after trim, in charge at the input, lay from
+0.874 to 0.991 fC in the 18 samples that finished (worst error 0.126 fC against 0.12 fC). The
+searches of samples 7 and 20 stopped in ngspice, so the row stays open. Supply power at tt is 3.96 mW against 6 mW. The
+logic bench found no failure and no unknown output after reset. The logic's flow routes with no
+violation, with a worst setup slack of 77.42 ns and a worst hold slack of 0.117 ns over the slow and
+fast corners with a 5 % derate.
 
 Plots
 -----
@@ -253,8 +286,14 @@ Gain calibration
 The gain per true charge depends on the MIM capacitors' corner, which the test charge through
 Ctest hides, because Ctest and Cf are both MIM. The pedestal is the intercept of the amplitudes of
 two test-pulse heights, which the MIM corner does not move. The gain is then the slope from a known
-line, 59.5 keV in silicon being 2.63 fC. This version's shaper has no gain trim, so the gain code
-has no effect and the calibration gives a correction for the converter only.
+line, 59.5 keV in silicon being 2.63 fC. The benches calibrate the same way on a current pulse of
+known area out of the input, at gain code 8, and pick the code nearest 20 mV/fC at about 2 % a step,
+a higher code lowering the gain. This version's shaper has no gain trim, so the gain code has no
+effect and the calibration gives a correction for the converter only. The folded-cascode shaper,
+not yet in the channel, trims the gain by moving stage 2's C1 and C2 against each other: at tt, in
+its own bench behind the extracted charge amplifier (``make shaper-folded``, its tt run), codes 0, 4
+and 12 gave 23.79, 21.68 and 18.43 mV/fC per input charge, and codes 8 and 15 found no running
+state.
 
 Baseline against leakage
 ------------------------
@@ -266,14 +305,16 @@ the sweep at each corner and the command that made it.
 Limits of this version
 ----------------------
 
-* Shaper stage 1 leaves saturation at ff_hot and loses loop gain at ss_hot. There the gain,
-  nonlinearity and range miss their limits, the baseline lies above the trim's reach so the search
-  ends at code 15, and supply ripple reaches vsh. The model's agreement misses at ff_hot for the
-  same reason.
-* ENC misses its limit at ss_hot and ff_hot. ENC is an estimate from .noise, because ngspice has no
-  periodic noise analysis and its devices are silent in a transient.
+* Shaper stage 1 leaves saturation at ff_hot. There the gain, nonlinearity and range miss their
+  limits, the baseline lies above the trim's reach so the search ends at code 15, and supply ripple
+  reaches vsh. The model's agreement misses at ff_hot for the same reason.
+* At ss_hot the pulse and linearity benches find a state with vsh at 2.43 V, so their figures there
+  are missing, and the kick bench finds no operating point.
+* ENC misses its limit at ss_hot and ff_hot, and the back end takes more than its 150 e there. ENC
+  is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are
+  silent in a transient.
 * The shaper has no gain trim, and the gain code pins do nothing.
-* The peaking time is about 2.3 us at tt against the 2.0 us aimed at.
+* The peaking time is 2.42 us at tt against the 2.0 us aimed at.
 * The held amplitude lies 6 to 65 mV from the shaped peak, against the 3 mV aimed at.
 * The trim covers 0.70 to 1.23 nA of strip leakage at tt and none at ff_hot.
 * Only the charge amplifier is drawn. Every other block is simulated from its schematic with

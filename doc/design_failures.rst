@@ -292,6 +292,14 @@ Folded-cascode shaper's operating point in the channel
    shaper stays out of the channel as its own cell, with make shaper-folded as its bench, until
    the channel finds its operating point with it at every corner.
 
+Threshold on the input charge
+   With the trim bench's thresholds found by bisection on a strip current pulse, the charge at the
+   input, 16 of the 18 samples that finished at tt lie within 0.12 fC of 1 fC and samples 6 and 11
+   sit at 0.874 fC (error 0.126 fC). The searches of samples 7 and 20 stopped in ngspice. Every
+   trimmed threshold lies below 1 fC (0.874 to 0.991 fC), which the gain's 2 % shortfall at tt
+   (19.55 mV/fC, whose code the first shaper ignores) would not cause, since it raises the
+   threshold in charge. Not traced yet.
+
 Charge integration step
    With the benches' 20 ns maximum step, integrating the current into Ctest over its 10 ns edge
    read the charge about 4 % low and by 1 to 2 % unevenly from one charge to the next, which alone

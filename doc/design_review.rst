@@ -115,9 +115,9 @@ test that is not built yet; such items stand in the pending list.
    * - R17
      - Gain per test charge hides the MIM corner (case 2 of the second review).
      - high
-     - Every bench takes charge as the integral of the current into Ctest and picks the gain code
-       nearest 20 mV/fC from a calibration event at code 4. The 3-bit gain trim (stage 2's C1
-       against C2, their product fixed) is not yet in the channel.
+     - The benches pick the gain code nearest 20 mV/fC from a calibration pulse of known charge
+       at the input, at code 8 (R33). The 4-bit gain trim (stage 2's C1 against C2) is built in
+       the folded-cascode shaper, which is not yet in the channel (R30).
      - Gain and threshold_error rows at every corner.
    * - R18
      - Trim bits were decided on one noisy sample, and the static decision sat one LSB from the
@@ -238,7 +238,8 @@ test that is not built yet; such items stand in the pending list.
      - The two charge amplifier faults' layout builds broke each other.
      - medium
      - The layout target runs KLayout with its own TMPDIR.
-     - Both charge amplifier faults counted in one CI run.
+     - Both charge amplifier faults built and run in one CI run (the missing Mpz copy is not
+       counted while the undershoot row misses at ss_hot).
    * - R37
      - Stage 2's output cannot sit at the baseline as a folded-cascode output.
      - high

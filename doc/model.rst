@@ -84,9 +84,9 @@ uses F of about 0.1 for silicon.
 Trim and calibration
 --------------------
 
-The gain code is chosen as in the benches: code 4 plus the nearest whole number of 3 % steps
-between the model's gain and 20 mV/fC, within 0 to 7, and the trimmed gain is the model's gain over
-1 + 0.03 (code - 4). This shaper has no gain trim yet, so the trimmed gain is what the designed
+The gain code is chosen as in the benches: code 8 plus the nearest whole number of 2 % steps
+between the model's gain and 20 mV/fC, within 0 to 15, and the trimmed gain is the model's gain over
+1 + 0.02 (code - 8). This shaper has no gain trim yet, so the trimmed gain is what the designed
 trim would give.
 
 The threshold trim is a 4-bit successive-approximation search with 2.5 mV steps at vsh, code 8 at
@@ -114,7 +114,9 @@ Every figure below comes from the model bench, run one corner at a time by
 
 (``make model-plots`` runs the same four and then the plots). The transistor figures are from the
 same run, with the charge amplifier extracted from its layout and every other block on its
-schematic. Figures marked model come from the model.
+schematic. Figures marked model come from the model. They were run on an earlier tree, before the
+charge amplifier's compensation grew to 8.7 pF, and were not rerun since; the datasheet gives the
+model bench's figures from the latest whole run.
 
 =================================================================  ========  ========  ========  ========
 Figure                                                             tt        ss_cold   ss_hot    ff_hot

@@ -56,7 +56,7 @@ because ngspice's devices are silent in a transient.
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml` on this tree (RUN_NOTE), with the charge
+The figures below come from `signoff run signoff/channel.toml` in the CI run of commit a280516 on a clean clone, with the charge
 amplifier extracted from its layout and every other block on its schematic (estimated wire loads and
 junction areas). The shaper is the first channel's. The corners are the locked ones: tt (3.3 V, 27 C),
 ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Gain and ENC are per charge at the
@@ -76,8 +76,8 @@ find a state with vsh at 2.43 V, so their figures there are not the channel's (s
 | Undershoot after 80 fC, signed | at most 1 % | 0.034 | 0.043 | not printed | 0.026 | pending |
 | Tail seven peaking times after 80 fC (printed) | | 0.012 % | -0.040 % | | 0.100 % | |
 | Charge amplifier loop phase margin, 30 pF | at least 55 deg | 85.9 | 85.5 | 86.3 | 87.4 | met |
-| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.126 of 19, sample 7 stopped in ngspice | | | | pending |
-| Threshold error before trim (printed) | | worst 0.644 of 19 | | | | |
+| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.126 of 18, samples 7 and 20 stopped in ngspice | | | | pending |
+| Threshold error before trim (printed) | | worst 0.644 of 18 | | | | |
 | Supply power, quiescent | at most 6 mW | 3.96 | | | | met |
 | Phase margin of every other loop | at least 45 deg | 61.9 | 63.4 | 62.2 | 60.4 | met |
 | Core current after a slow supply ramp, -40 and 85 C | at least 1 uA | 2.40 | 2.16 | 2.16 | 2.69 | met |
@@ -90,12 +90,22 @@ find a state with vsh at 2.43 V, so their figures there are not the channel's (s
 | Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.1 | 6.4 | | 64.9 | missed |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | met |
 | Logic flow: route violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 77.42, 0.117 | | | | met |
-MODEL_ROWS
+| Model against transistors on the shaped peak (model bench) | at most 2 % | no figure, fit failed | 0.63 | 1.20 | 18.38 | pending |
+| Noise slope from the model (stretch) | at most 8 e/pF | no figure | 3.32 | 5.14 | 5.67 | met where run |
+| Americium line FWHM from the model (stretch, keV) | | no figure | 2.93 | 3.49 | 3.94 | printed |
 
 `signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS (DRC, LVS and its
-loop phase margin after extraction). FAULTS_NOTE
+loop phase margin after extraction). Of the planted faults, the compensation capacitor at a hundredth of its area
+is caught by the phase margin row and the trim search's majority one sample short by the logic bench. The
+missing Mpz copy and stage 2's resistor at twice its length are listed as not counted: the undershoot and
+gain rows that they must turn from met to missed already miss at ss_hot with the first shaper.
 
-CI_NOTE
+The CI run of commit a280516 on a clean clone (`.ci/run` with an empty HOME) took 73 minutes on 8 cores,
+against the 30 aimed at: its channel rows took 56 minutes and its planted faults 16, and four model bench
+runs outside it shared the cores for its first 20 minutes. The channel configuration ended SIGNOFF OPEN,
+with every unmet row and both uncounted faults in signoff/pending, and the tests passed. At ss_cold the
+channel and linearity runs did not finish within their 30-minute time-out. Commits after it change
+documents and signoff/pending only.
 
 Known limitations of this version:
 
