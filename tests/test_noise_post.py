@@ -13,12 +13,19 @@ def post(run):
                           env={**os.environ, "SIGNOFF_DIR": str(run)})
 
 
+def case(name, run):
+    """A hand-written case in a run folder, its noise table under the name the noise bench writes."""
+    shutil.copytree(CASES / name, run, dirs_exist_ok=True)
+    (run / "noise_sources.txt").rename(run / "noise_sources.raw")
+    return run
+
+
 def figures(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
 
 
-def test_known_split():
-    result = post(CASES / "noise_known")
+def test_known_split(tmp_path):
+    result = post(case("noise_known", tmp_path))
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
     assert printed["enc_front_end_e"] == 260.0   # input device 240 e, leakage 100 e
@@ -26,14 +33,14 @@ def test_known_split():
     assert printed["enc_xcsa_gate_in_e"] == 240.0
 
 
-def test_device_in_neither_group_fails():
-    result = post(CASES / "noise_stray")
+def test_device_in_neither_group_fails(tmp_path):
+    result = post(case("noise_stray", tmp_path))
     assert result.returncode != 0
     assert "in neither the front end nor the back end: xdisc.xm1" in result.stderr
 
 
 def test_totals_that_do_not_add_up_fail(tmp_path):
-    shutil.copytree(CASES / "noise_known", tmp_path, dirs_exist_ok=True)
+    case("noise_known", tmp_path)
     (tmp_path / "run.log").write_text("gain_v_per_electron = 1.00000E-06\nenc_e = 290.000\n")
     result = post(tmp_path)
     assert result.returncode != 0
@@ -41,7 +48,7 @@ def test_totals_that_do_not_add_up_fail(tmp_path):
 
 
 def test_missing_enc_fails(tmp_path):
-    shutil.copytree(CASES / "noise_known", tmp_path, dirs_exist_ok=True)
+    case("noise_known", tmp_path)
     (tmp_path / "run.log").write_text("gain_v_per_electron = 1.00000E-06\n")
     result = post(tmp_path)
     assert result.returncode != 0
