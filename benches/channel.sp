@@ -1,6 +1,7 @@
 * channel: whole channel with its logic, power-up, trim search, quiet window, 2 fC and 80 fC events
 
 .include board.inc
+.include shunt.inc
 
 * test pulses: 10 mV (2 fC) at 25 us, 400 mV (80 fC) at 40 us, into 200 fF
 vtest test_src test_return pwl 0 1.0 25u 1.0 25.01u 0.99 40u 0.99 40.01u 0.59
@@ -25,7 +26,6 @@ cread read_done 0 10f
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain3 gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
-.include operating_point.inc
 caout aout 0 2p
 
 * The logic drives 0 on every output at the operating point, so hold and aout float until the

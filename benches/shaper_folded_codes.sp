@@ -1,5 +1,7 @@
 * folded-cascode shaper: gain, peaking and baseline at five gain codes, behind the charge amplifier
 
+.include shunt.inc
+
 * supplies and bias
 Vdd vdd 0 {vdd}
 Xbias ib_csa ib_sf ib_reset ib_sh ib_disc ib_pd iref_disc iref_dac vbl vdd 0 bias

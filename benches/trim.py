@@ -45,7 +45,6 @@ vstrip in strip 0
 {GAIN_SOURCES}
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain3 gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include {ROOT / 'circuits/channel.spice'}
-.include {ROOT / 'benches/operating_point.inc'}
 caout aout 0 2p
 xbuf3 trim3 trim3_l vddd 0 sg13g2_buf_1
 xbuf2 trim2 trim2_l vddd 0 sg13g2_buf_1
@@ -125,7 +124,7 @@ def threshold_circuit(code):
 
 def threshold(code, gain_code):
     """Input charge at the threshold of one code, by bisection on the strip pulse."""
-    circuit = write_deck(f"threshold{code}", threshold_circuit(code), gain_code).name
+    circuit = write_deck(f"threshold{code}", threshold_circuit(code), gain_code, shunt=False).name
     snapshot = f"threshold{code}.snapshot"
     # ngspice reports the stop as "Too many iterations without convergence"; the resumed runs match
     # uninterrupted ones.
@@ -153,10 +152,13 @@ def threshold(code, gain_code):
     return step("found", (low + high) / 2)[1] * 1e15
 
 
-def write_deck(name, body, gain_code):
+def write_deck(name, body, gain_code, shunt=True):
     deck = RUN / f"{name}.sp"
     bits = " ".join(f"gain_bit{bit}={gain_code >> bit & 1}" for bit in range(4))
-    deck.write_text(f"* trim {name}\n.include {HEADER}\n.include {NETLIST}\n.include {STANDARD_CELLS}\n"
+    # ngspice crashes on loading a snapshot of a circuit with a shunt, so the threshold decks go
+    # without it.
+    options = f".include {ROOT / 'benches/shunt.inc'}\n" if shunt else ""
+    deck.write_text(f"* trim {name}\n.include {HEADER}\n{options}.include {NETLIST}\n.include {STANDARD_CELLS}\n"
                     f".param {bits}\n{CHANNEL}\n{body}\n")
     return deck
 

@@ -7,11 +7,14 @@ XRTH itrim vbl vss rppd w=1u l=64u b=0         ; 16.6 kOhm, 2.5 mV for a 0.15 uA
 * threshold currents, units of iref / 16
 XMREF iref iref vdd vdd sg13_hv_pmos w=16u l=10u ng=16 as=10p ad=9p ps=52u pd=48u     ; same unit fingers as the trim DAC
 * One unit moves from Ishift to I1fC, so that the trim-mode threshold (Ishift plus Ihalf)
-* lies half an LSB below the code and the search ends on the nearest code. I1fC is then a whole
-* unit short of 20 mV plus one LSB: a 1 fC pulse needs about 1.3 mV more than the static decision,
-* and the shaper gives 18.4 mV/fC at tt, not 20 (trim bench at tt, 20 samples).
+* lies half an LSB below the code and the search ends on the nearest code. I1fC is 8.5 units,
+* short of 20 mV plus one LSB: a 1 fC pulse needs about 1.3 mV more than the static decision.
+* With 8 units the trimmed thresholds on the input charge lay at 0.874 to 0.991 fC at tt, an LSB
+* wide but centred half an LSB low (trim bench, 20 samples), so I1fC takes half a unit more.
 XMSHIFT itrim iref vdd vdd sg13_hv_pmos w=29u l=10u ng=29 as=18p ad=16p ps=90u pd=87u   ; 29 units, 75 mV baseline less one LSB
 XMFC sfc iref vdd vdd sg13_hv_pmos w=8u l=10u ng=8 as=5p ad=4.5p ps=26u pd=24u          ; 8 units
+XMFHA sfca iref vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.5p ad=0.5p ps=3u pd=3u        ; half a unit more, as Ihalf
+XMFHB sfc iref sfca vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 XMHA shalfa iref vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.5p ad=0.5p ps=3u pd=3u       ; two units in series make half a unit
 XMHB shalf iref shalfa vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 

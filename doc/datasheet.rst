@@ -93,13 +93,13 @@ Every bench feeds each supply through its own 2 Ohm pad and returns vss through 
 Results
 -------
 
-The figures come from ``signoff run signoff/channel.toml`` in the CI run of commit a280516 on a
-clean clone, with the first shaper in the channel. Transistor figures are from the schematics of every block but the
-charge amplifier, which is extracted from its layout. Gain and ENC are per charge at the input, from
-a current pulse of known area out of the input. The model rows come from the model bench of the
-same run. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V,
--40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). At ss_hot the pulse and linearity benches
-find a state with vsh at 2.43 V, so their figures there are not the channel's.
+The figures come from a whole ``signoff run signoff/channel.toml`` of this tree on this machine
+(8 cores), with the first shaper in the channel. The clean-clone CI run of the same tree is recorded in
+the README. Transistor figures are from the schematics of every block but the charge amplifier,
+which is extracted from its layout. Gain and ENC are per charge at the input, from a current pulse
+of known area out of the input. The model rows come from the model bench with the solver's shunt
+(four runs through ``signoff sim`` after that run, the only change being the shunt). The corners are
+tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C).
 
 .. list-table::
    :header-rows: 1
@@ -114,20 +114,20 @@ find a state with vsh at 2.43 V, so their figures there are not the channel's.
    * - Whole channel trims, shapes, fires at 1 fC and holds the peak
      - pass
      - pass
-     - not finished in 30 min
+     - pass
      - search ends at code 15
      - search ends at code 15
    * - ENC at 30 pF, estimate from .noise (e)
      - at most 380
      - 357.3
      - 340.0
-     - 409.7
+     - 409.8
      - 428.0
    * - ENC of the front end (e)
      - at most 340
-     - 297.5
-     - 285.4
-     - 337.0
+     - 297.6
+     - 285.5
+     - 337.1
      - 287.4
    * - ENC of everything after the front end (e)
      - at most 150
@@ -139,37 +139,37 @@ find a state with vsh at 2.43 V, so their figures there are not the channel's.
      - 18 to 22
      - 19.55
      - 17.74
-     - state at 2.43 V
+     - 17.54
      - 16.53
    * - Gain per test charge (mV/fC)
      - printed
      - 18.43
      - 16.80
-     -
+     - 16.59
      - 15.32
    * - Integral nonlinearity of the held amplitude, 2 to 80 fC (%)
      - at most 0.5
      - 0.106
-     - not finished in 30 min
-     - state at 2.43 V
-     - 1.853
+     - 0.096
+     - 0.290
+     - 1.852
    * - Linear range above the baseline (V)
      - at least 1.6
-     - 2.007
-     - not finished in 30 min
-     - state at 2.43 V
+     - 2.009
+     - 2.001
+     - 1.974
      - 0
    * - Undershoot after 80 fC, signed (%)
      - at most 1
      - 0.034
      - 0.043
-     - not printed
+     - 0.075
      - 0.026
    * - Tail seven peaking times after 80 fC (%)
      - printed
      - 0.012
      - -0.040
-     -
+     - -0.070
      - 0.100
    * - Charge amplifier loop phase margin at 30 pF (deg)
      - at least 55
@@ -191,62 +191,63 @@ find a state with vsh at 2.43 V, so their figures there are not the channel's.
      - 2.69
    * - Charge from a disc toggle or a peak detector phase (fC)
      - at most 0.02
-     - 0.0087
+     - 0.0088
      - 0.0062
-     - no operating point
+     - no toggle
      - no toggle
    * - 1 mV at 100 kHz on vdd, as input charge (fC)
      - at most 0.05
      - 0.0146
      - 0.0142
-     - 0.0354
+     - 0.0337
      - 0.182
    * - 1 mV at 100 kHz on vdd_in, as input charge (fC)
      - at most 0.05
      - 0.0069
      - 0.0071
-     - 0.0188
+     - 0.0190
      - 0.157
    * - vref_in swing during an 80 fC event (mV)
      - at most 1
-     - 0.883
-     - 0.755
-     - 5.11
+     - 0.884
+     - 0.754
+     - 0.600
      - 0.977
    * - Peaking time (us)
      - 2.0 within 5 % at tt
      - 2.42
      - 3.00
-     -
+     - 3.00
      - 2.24
    * - Held amplitude against the shaped peak (mV)
      - at most 3, stretch
-     - 12.1
+     - 12.0
      - 6.4
-     -
+     - 3.8
      - 64.9
    * - Model against transistors, shaped peak (%)
      - at most 2
-     - fit failed
+     - 0.64
      - 0.63
-     - 1.20
-     - 18.38
+     - 0.48
+     - 18.37
    * - ENC slope against input capacitance, model (e/pF)
      - at most 8, stretch
-     - no figure
+     - 4.45
      - 3.32
-     - 5.14
+     - 5.13
      - 5.67
    * - Americium 59.5 keV line FWHM, model (keV)
      - printed
-     - no figure
+     - 3.08
      - 2.93
      - 3.49
      - 3.94
 
 At tt only, over 20 mismatch samples, the threshold after trim, in charge at the input, lay from
-0.874 to 0.991 fC in the 18 samples that finished (worst error 0.126 fC against 0.12 fC). The
-searches of samples 7 and 20 stopped in ngspice, so the row stays open. Supply power at tt is 3.96 mW against 6 mW. The
+0.913 to 1.060 fC in the 17 samples that finished (worst error 0.087 fC against 0.12 fC), and from
+0.239 to 1.597 fC before trim. Samples 4, 11 and 18 stopped on an operating point that ngspice did
+not find, so the row stays open. Supply power at tt is 3.96 mW against 6 mW. The
 logic bench found no failure and no unknown output after reset. The logic's flow routes with no
 violation, with a worst setup slack of 77.42 ns and a worst hold slack of 0.117 ns over the slow and
 fast corners with a 5 % derate.
@@ -290,10 +291,22 @@ line, 59.5 keV in silicon being 2.63 fC. The benches calibrate the same way on a
 known area out of the input, at gain code 8, and pick the code nearest 20 mV/fC at about 2 % a step,
 a higher code lowering the gain. This version's shaper has no gain trim, so the gain code has no
 effect and the calibration gives a correction for the converter only. The folded-cascode shaper,
-not yet in the channel, trims the gain by moving stage 2's C1 and C2 against each other: at tt, in
-its own bench behind the extracted charge amplifier (``make shaper-folded``, its tt run), codes 0, 4
-and 12 gave 23.79, 21.68 and 18.43 mV/fC per input charge, and codes 8 and 15 found no running
-state.
+not yet in the channel, trims the gain by moving stage 2's C1 and C2 against each other. In its own
+bench behind the extracted charge amplifier (``make shaper-folded``, schematic shaper) it gave:
+
+=========  ============  ============  ============  ============
+code       tt            ss_cold       ss_hot        ff_hot
+=========  ============  ============  ============  ============
+0          23.79         21.63         21.52         26.43
+4          21.68         19.72         19.62         24.08
+8          19.92         18.12         18.03         22.13
+12         18.43         16.77         16.69         20.47
+15         17.44         no run        15.80         19.37
+peaking    2.08-2.11 us  2.48-2.51 us  2.57-2.60 us  1.73-1.75 us
+=========  ============  ============  ============  ============
+
+Gains are in mV/fC per input charge. At ss_cold code 15 went to ngspice's transient fallback and
+gave no figure.
 
 Baseline against leakage
 ------------------------
@@ -306,10 +319,10 @@ Limits of this version
 ----------------------
 
 * Shaper stage 1 leaves saturation at ff_hot. There the gain, nonlinearity and range miss their
-  limits, the baseline lies above the trim's reach so the search ends at code 15, and supply ripple
-  reaches vsh. The model's agreement misses at ff_hot for the same reason.
-* At ss_hot the pulse and linearity benches find a state with vsh at 2.43 V, so their figures there
-  are missing, and the kick bench finds no operating point.
+  limits, the baseline lies above the trim's reach so the search ends at code 15 (at ss_hot too),
+  and supply ripple reaches vsh. The model's agreement misses at ff_hot for the same reason.
+* At ss_hot and ff_hot disc never toggles in the kick bench, because the baseline lies above the
+  trim's reach, so the kick row has no figure there.
 * ENC misses its limit at ss_hot and ff_hot, and the back end takes more than its 150 e there. ENC
   is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are
   silent in a transient.

@@ -292,13 +292,32 @@ Folded-cascode shaper's operating point in the channel
    shaper stays out of the channel as its own cell, with make shaper-folded as its bench, until
    the channel finds its operating point with it at every corner.
 
+   Third attempt, with pivtol at 1e-20 and the shunt of 1e14 Ohm. In its own bench all
+   five codes found the running state at tt, ss_hot and ff_hot, so the zero-current state of
+   codes 8 and 15 was the solver's, not the mirror's. At ss_cold code 15 still went to the
+   transient fallback. At code 8 the gain was 19.92, 18.12, 18.03 and 22.13 mV/fC and the peaking
+   2.11, 2.51, 2.60 and 1.75 us at tt, ss_cold, ss_hot and ff_hot. In the channel the pulse bench
+   calibrated to 19.93 mV/fC at tt and 20.13 at ss_hot (undershoot 0.033 and 0.068 %, vref_in swing
+   0.88 and 0.63 mV). At ss_cold the operating point ended in NaN on every node with the shunt at
+   1e14, 1e13 and 1e12 Ohm in the bench, with pivtol at 1e-16 and 1e-20, and with nodesets on the
+   bias cores and on every level shifter's latch. At ff_hot it went to the transient fallback and
+   ran with vsh at 3.03 V. A shunt of 1e12 Ohm found the ss_cold operating point in an op-only deck
+   but not in the bench, and it is the shunt that lifted the baseline before. Not fixed after three
+   recorded attempts: the shaper stays its own cell.
+
 Threshold on the input charge
    With the trim bench's thresholds found by bisection on a strip current pulse, the charge at the
    input, 16 of the 18 samples that finished at tt lie within 0.12 fC of 1 fC and samples 6 and 11
    sit at 0.874 fC (error 0.126 fC). The searches of samples 7 and 20 stopped in ngspice. Every
    trimmed threshold lies below 1 fC (0.874 to 0.991 fC), which the gain's 2 % shortfall at tt
    (19.55 mV/fC, whose code the first shaper ignores) would not cause, since it raises the
-   threshold in charge. Not traced yet.
+   threshold in charge. The spread, 0.117 fC, is one LSB (2.5 mV at 19.55 mV/fC), so the residual
+   is as designed and only its centre sits half an LSB low. Cause: I1fC had been made a whole unit
+   short for the gain per test charge of the first channel, 18.4 mV/fC, while the thresholds are
+   now read on the input charge. Fix: half a unit more in I1fC (two unit devices in series, as
+   Ihalf), 8.5 units. In the whole signoff run of the present tree the 17 samples that finished
+   lay at 0.913 to 1.060 fC (worst error 0.087 fC), and samples 4, 11 and 18 stopped on an
+   operating point (threshold snapshot, search and calibration decks).
 
 Charge integration step
    With the benches' 20 ns maximum step, integrating the current into Ctest over its 10 ns edge
@@ -391,6 +410,14 @@ Slow factorisation at -40 C: floating nets in the extracted charge amplifier (R3
    tt (33.8 s against 15.2 s, fill-in 18046 against 7808) is spread over MOS-only nodes of
    several blocks. 1 TOhm on groups of them moved the fill-in between 8707 and 31763 without a single node standing
    out.
+   Fix: the channel's spice options set the pivot threshold (pivtol) to 1e-20 S, below the
+   1e15 Ohm ties, so the solver may take those nodes as pivots. On the CI run's decks of a280516,
+   ngspice alone ran the channel deck at ss_cold, which had passed its 30-minute time-out, in
+   5 min 50 s (function 1). Through signoff sim the pulse bench at ss_cold took 107 s against
+   14 min 45 s, the linearity bench there 224 s, and the noise bench at tt 26 s. The pulse bench
+   at tt and ss_cold and the noise bench at tt printed the CI run's figures to the last digit
+   given (gain 19.54598 and 17.74066 mV/fC, undershoot 0.03415 and 0.04251 %, ENC 357.292 e). The
+   tool's tie is left as it is, and since it no longer sets the time its tool row is closed.
 
 KLU against the default solver (R39)
    Pulse bench at ss_cold, 80 fC event, nodesets in place: the default solver took 14 min 45 s
@@ -431,3 +458,25 @@ Operating point without nodesets (R32)
    operating point stopped with "timestep too small"). Not fixed: the benches stay without the
    nodesets, and the rows that the ss_hot state fails are pending. Whether that state is a second
    stable state was not run down.
+
+   Traced further with the operating point alone on the pulse deck at ss_hot, from the CI run's
+   netlist. The bias cell alone, and the bias cell with the charge amplifier, shaper,
+   discriminator, trim DAC and peak detector, converged there through dynamic gmin stepping. With
+   the level shifters and the board's 1 Ohm vss return added, plain Newton, both gmin steppings
+   and source stepping failed, and ngspice's 10 us transient fallback ended with vref_in at
+   0.65 V and vsh at 2.43 V while the 120 us bias filters were still charging. The 2.43 V state
+   is therefore an unfinished start, not a second stable state. The nodeset file named several
+   nodes on a line, of which ngspice takes only the first (bga and bgo). With all six nodes, one
+   to a line, at their ss_hot values the operating point converged, but at values halfway between
+   the corners it failed again, so nodesets were not taken. Fix: rshunt of 1e14 Ohm on every node
+   in the pulse, linearity, kick and channel benches (benches/shunt.inc). It is not in the spice
+   options, because ngspice crashed (segmentation fault) on loading the trim bench's snapshot of a
+   circuit with a shunt, with or without pivtol. The ss_hot operating point then converged through dynamic gmin stepping
+   to vsh 0.44968 V, 0.12 mV from the solution with exact nodesets. 1e15 Ohm did not converge and
+   1e13 Ohm converged by plain Newton but moved vsh by 1.2 mV. On the pulse bench at tt the shunt
+   moved the gain from 19.54598 to 19.54608 mV/fC and the undershoot from 0.03415 to 0.03418 %.
+   Decks of an earlier tree carried 1 TOhm on every node, which lifted the baseline 12 mV through
+   the input device's 60 gate nodes (Shunt resistance on the extracted input), so the shunt sits
+   a hundred times higher. The channel and trim benches dropped their nodesets with it. The
+   leakage sweep keeps them and was not run with the shunt. The trim bench has no shunt and runs
+   at tt only, where it found its operating points without either.

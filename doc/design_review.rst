@@ -185,19 +185,21 @@ test that is not built yet; such items stand in the pending list.
      - The bandgap's pnpMPA stopped two of 30 transients with "timestep too small".
      - medium
      - The whole channel's operating point ended in NaN at the slow and hot corners. The benches
-       give the bias cores a nodeset near their running state, and hold and aout a start switch
-       instead of 1 TOhm (see the design failures).
-     - Every CI transient completes at every corner. The startup bench, without the nodeset,
-       shows the cores starting by themselves.
+       that drive the whole channel from its pins put 1e14 Ohm on every node (benches/shunt.inc)
+       instead of nodesets, and hold and aout get a start switch instead of 1 TOhm (see the
+       design failures).
+     - Every CI transient at every corner. The startup bench, without the nodeset, shows the
+       cores starting by themselves. Open: three trim samples, and with the missing Mpz copy
+       planted the pulse bench at ss_cold, find no operating point.
    * - R30
      - Shaper stage 1's nMOS pair left saturation hot (-0.12 V at ff_hot), and the folded-cascode
        shaper that held there was kept off main and lost.
      - high
      - A folded-cascode shaper (nMOS pairs, own reference buffer, class-A output, 4-bit gain trim
-       on C1 and C2) is on main as its own cell. It is not in the channel yet, because the whole
-       channel's operating point with it is not found by KLU at any corner, and with the default
-       solver gmin and source stepping fail at ss_cold, ss_hot and ff_hot, leaving only the
-       transient fallback (see the design failures).
+       on C1 and C2) is on main as its own cell. It is not in the channel yet: with it the
+       channel's operating point ends in NaN at ss_cold and on the transient fallback at ff_hot,
+       after three recorded attempts (see the design failures). In its own bench every code runs
+       at tt, ss_hot and ff_hot.
      - make shaper-folded (gain, peaking and baseline at five codes). Pending: every row at
        ff_hot.
    * - R31
@@ -205,18 +207,20 @@ test that is not built yet; such items stand in the pending list.
      - high
      - Traced to 84 nodes of the extracted charge amplifier, one for each rppd piece, that carry only
        capacitors and are tied by signoff through 1e15 Ohm, under ngspice's pivot threshold.
-       They come from the extraction, not from drawn metal, so they stay open as a tool row.
-     - Idle runs with accounting (design failures). CI time in the README.
+       The spice options lower the pivot threshold to 1e-20 S: the channel deck at ss_cold runs
+       in 6 minutes instead of passing its 30-minute time-out, and the pulse and noise benches
+       print the same figures.
+     - Idle runs with accounting, and the pulse and noise benches with and without the option
+       (design failures). CI time in the README.
    * - R32
      - The operating point was found by guesses (nodesets on the bias cores).
      - high
-     - Both bias cores' start-ups already conduct in the zero-current state. Six benches found
-       the running state without nodesets at every locked corner with the earlier charge
-       amplifier, and the no-leakage case at ff_hot converged to it. With the present charge
-       amplifier the pulse and linearity benches found a state with vsh at 2.43 V at ss_hot
-       without them, and none with them.
-     - Operating points without nodesets at four corners (design failures). Pending: that
-       state, the power-up transient and the no-leakage case at tt.
+     - Both bias cores' start-ups already conduct in the zero-current state. The state with vsh
+       at 2.43 V at ss_hot was the end of ngspice's 10 us transient fallback, not a second
+       stable state. With 1e14 Ohm on every node the channel, pulse, linearity and kick benches
+       find the running state at every corner, and no CI bench uses nodesets.
+     - Operating points without nodesets at four corners (design failures). Pending: the
+       power-up transient and the no-leakage case at tt.
    * - R33
      - Gain per test charge reads about 5 % under gain per input charge.
      - medium

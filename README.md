@@ -56,76 +56,72 @@ because ngspice's devices are silent in a transient.
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml` in the CI run of commit a280516 on a clean clone, with the charge
-amplifier extracted from its layout and every other block on its schematic (estimated wire loads and
-junction areas). The shaper is the first channel's. The corners are the locked ones: tt (3.3 V, 27 C),
-ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Gain and ENC are per charge at the
-input, from a current pulse of known area out of the input. At ss_hot the pulse and linearity benches
-find a state with vsh at 2.43 V, so their figures there are not the channel's (see Known limitations).
+The figures below come from a whole `signoff run signoff/channel.toml` of this tree on this machine (8 cores),
+with the charge amplifier extracted from its layout and every other block on its schematic (estimated wire
+loads and junction areas). The shaper is the first channel's. The corners are the locked ones: tt (3.3 V,
+27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Gain and ENC are per charge at
+the input, from a current pulse of known area out of the input. The model rows come from four model bench runs
+through `signoff sim` after that run, once the model bench took the solver's shunt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Whole channel: trims, shapes, fires at 1 fC, holds the peak | pass | pass | not finished in 30 min | search ends at code 15 | search ends at code 15 | pending |
-| ENC at 30 pF (estimate from .noise) | at most 380 e | 357.3 | 340.0 | 409.7 | 428.0 | pending |
-| ENC of the front end (project row) | at most 340 e | 297.5 | 285.4 | 337.0 | 287.4 | met |
+| Whole channel: trims, shapes, fires at 1 fC, holds the peak | pass | pass | pass | search ends at code 15 | search ends at code 15 | pending |
+| ENC at 30 pF (estimate from .noise) | at most 380 e | 357.3 | 340.0 | 409.8 | 428.0 | pending |
+| ENC of the front end (project row) | at most 340 e | 297.6 | 285.5 | 337.1 | 287.4 | met |
 | ENC of everything after it (project row) | at most 150 e | 197.8 | 184.7 | 233.0 | 317.1 | pending |
-| Gain per input charge | 18 to 22 mV/fC | 19.55 | 17.74 | state at 2.43 V | 16.53 | pending |
-| Gain per test charge (printed) | | 18.43 | 16.80 | | 15.32 | |
-| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.106 | not finished in 30 min | state at 2.43 V | 1.853 | pending |
-| Linear range above baseline | at least 1.6 V | 2.007 | not finished in 30 min | state at 2.43 V | 0 | pending |
-| Undershoot after 80 fC, signed | at most 1 % | 0.034 | 0.043 | not printed | 0.026 | pending |
-| Tail seven peaking times after 80 fC (printed) | | 0.012 % | -0.040 % | | 0.100 % | |
+| Gain per input charge | 18 to 22 mV/fC | 19.55 | 17.74 | 17.54 | 16.53 | pending |
+| Gain per test charge (printed) | | 18.43 | 16.80 | 16.59 | 15.32 | |
+| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.106 | 0.096 | 0.290 | 1.852 | pending |
+| Linear range above baseline | at least 1.6 V | 2.009 | 2.001 | 1.974 | 0 | pending |
+| Undershoot after 80 fC, signed | at most 1 % | 0.034 | 0.043 | 0.075 | 0.026 | met |
+| Tail seven peaking times after 80 fC (printed) | | 0.012 % | -0.040 % | -0.070 % | 0.100 % | |
 | Charge amplifier loop phase margin, 30 pF | at least 55 deg | 85.9 | 85.5 | 86.3 | 87.4 | met |
-| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.126 of 18, samples 7 and 20 stopped in ngspice | | | | pending |
-| Threshold error before trim (printed) | | worst 0.644 of 18 | | | | |
+| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.087 of 17, samples 4, 11 and 18 found no operating point | | | | pending |
+| Threshold error before trim (printed) | | worst 0.761 of 17 | | | | |
 | Supply power, quiescent | at most 6 mW | 3.96 | | | | met |
 | Phase margin of every other loop | at least 45 deg | 61.9 | 63.4 | 62.2 | 60.4 | met |
 | Core current after a slow supply ramp, -40 and 85 C | at least 1 uA | 2.40 | 2.16 | 2.16 | 2.69 | met |
 | Bandgap start-up current after the ramp (project row, nA) | at most 10 nA | 0.0012 | 0.0005 | 0.0005 | 0.0032 | met |
-| Charge from a disc toggle or a peak detector phase (project row) | at most 0.02 fC | 0.0087 | 0.0062 | no operating point | disc never toggles | pending |
-| 1 mV of 100 kHz on vdd (project row) | at most 0.05 fC | 0.0146 | 0.0142 | 0.0354 | 0.182 | pending |
-| 1 mV of 100 kHz on vdd_in (project row) | at most 0.05 fC | 0.0069 | 0.0071 | 0.0188 | 0.157 | pending |
-| vref_in swing during 80 fC (project row) | at most 1 mV | 0.883 | 0.755 | 5.11 | 0.977 | pending |
-| Peaking time (printed) | 2.0 us within 5 % at tt | 2.42 | 3.00 | | 2.24 | not met |
-| Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.1 | 6.4 | | 64.9 | missed |
+| Charge from a disc toggle or a peak detector phase (project row) | at most 0.02 fC | 0.0088 | 0.0062 | disc never toggles | disc never toggles | pending |
+| 1 mV of 100 kHz on vdd (project row) | at most 0.05 fC | 0.0146 | 0.0142 | 0.0337 | 0.182 | pending |
+| 1 mV of 100 kHz on vdd_in (project row) | at most 0.05 fC | 0.0069 | 0.0071 | 0.0190 | 0.157 | pending |
+| vref_in swing during 80 fC (project row) | at most 1 mV | 0.884 | 0.754 | 0.600 | 0.977 | met |
+| Peaking time (printed) | 2.0 us within 5 % at tt | 2.42 | 3.00 | 3.00 | 2.24 | not met |
+| Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.0 | 6.4 | 3.8 | 64.9 | missed |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | met |
 | Logic flow: route violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 77.42, 0.117 | | | | met |
-| Model against transistors on the shaped peak (model bench) | at most 2 % | no figure, fit failed | 0.63 | 1.20 | 18.38 | pending |
-| Noise slope from the model (stretch) | at most 8 e/pF | no figure | 3.32 | 5.14 | 5.67 | met where run |
-| Americium line FWHM from the model (stretch, keV) | | no figure | 2.93 | 3.49 | 3.94 | printed |
+| Model against transistors on the shaped peak (model bench) | at most 2 % | 0.64 | 0.63 | 0.48 | 18.37 | pending |
+| Noise slope from the model (stretch) | at most 8 e/pF | 4.45 | 3.32 | 5.13 | 5.67 | met |
+| Americium line FWHM from the model (stretch, keV) | | 3.08 | 2.93 | 3.49 | 3.94 | printed |
 
-`signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS (DRC, LVS and its
-loop phase margin after extraction). Of the planted faults, the compensation capacitor at a hundredth of its area
-is caught by the phase margin row and the trim search's majority one sample short by the logic bench. The
-missing Mpz copy and stage 2's resistor at twice its length are listed as not counted: the undershoot and
-gain rows that they must turn from met to missed already miss at ss_hot with the first shaper.
+`signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS in the CI run of
+a280516 (DRC, LVS and its loop phase margin after extraction). Of the planted faults, the compensation
+capacitor at a hundredth of its area is caught by the phase margin row and the trim search's majority one
+sample short by the logic bench. The missing Mpz copy raises the undershoot to 1.70 % at tt, but its pulse run
+at ss_cold finds no operating point, so signoff counts it as not caught; stage 2's resistor at twice its length
+is not counted because the gain row already misses at three corners with the first shaper. Both stand in
+signoff/pending.
 
-The CI run of commit a280516 on a clean clone (`.ci/run` with an empty HOME) took 73 minutes on 8 cores,
-against the 30 aimed at: its channel rows took 56 minutes and its planted faults 16, and four model bench
-runs outside it shared the cores for its first 20 minutes. The channel configuration ended SIGNOFF OPEN,
-with every unmet row and both uncounted faults in signoff/pending, and the tests passed. At ss_cold the
-channel and linearity runs did not finish within their 30-minute time-out. Commits after it change
-documents and signoff/pending only.
+The last clean-clone CI run (`.ci/run` with an empty HOME) was of commit a280516 and took 73 minutes on
+8 cores, when the channel and linearity runs at ss_cold did not finish within their 30-minute time-out. The
+whole channel run of this tree took 22.7 minutes on 8 cores (18.7 for the rows, 4.0 for the planted faults).
 
 Known limitations of this version:
 
 - The shaper is the first channel's. Its stage 1 input pair leaves saturation at the fast, hot corners, which
   costs gain, nonlinearity, range and supply rejection there and lifts the hot baseline above the trim's
   reach, so the search ends at code 15 at ss_hot and ff_hot. The folded-cascode shaper with a 4-bit gain trim
-  is on main as its own cell (make shaper-folded) but not in the channel: with it the channel's operating
-  point fails at the slow and hot corners, and in its own bench two gain codes end in a zero-current state
-  of stage 2's mirror.
+  is on main as its own cell (make shaper-folded), and in its own bench every gain code runs at tt, ss_hot and
+  ff_hot, but with it in the channel the operating point ends in NaN at ss_cold.
 - The gain code pins have no effect on this shaper, so the calibration picks a code that changes nothing.
-- At ss_hot the pulse and linearity benches find a state with vsh at 2.43 V without the bias cores'
-  nodesets, and with them the pulse bench finds no operating point. The channel, leakage and trim benches
-  keep the nodesets (benches/operating_point.inc).
+- The benches find their operating points without nodesets through a shunt of 1e14 Ohm on every node
+  (benches/shunt.inc), and the spice options lower the pivot threshold to 1e-20 S. Three of the trim bench's
+  20 samples and the planted Mpz fault at ss_cold still find no operating point.
 - ENC is over 380 e at the hot corners, and the back end (shaper, its bias and reference network, bias
   cell) takes 184.7 to 317.1 e against its 150 e budget.
-- The drawn charge amplifier's extraction leaves a node with only capacitors on each of its 84 rppd
-  pieces, which slows ngspice's default solver, most at -40 C.
 - M1 runs at 430 to 650 uA over the corners (bandgap current over rppd, which moves 10 % with the resistor
   corner), against the plan's 600 uA within 10 %.
-- The held amplitude sits about 6 to 65 mV above the shaped peak, most at ff_hot, against the 3 mV goal. It is
+- The held amplitude sits about 4 to 65 mV above the shaped peak, most at ff_hot, against the 3 mV goal. It is
   not traced yet.
 - The baseline at vsh moves by 74.8 mV for each nA of strip leakage at tt, and the threshold trim covers
   0.70 to 1.23 nA at tt and no leakage at ff_hot (the leakage page, from `make leakage-sweep` on an earlier
@@ -167,7 +163,7 @@ with its best figure and reason.
 |---|---|
 | circuits/ | one SPICE subcircuit a block (csa, shaper, discriminator, trim_dac, peak_detector, bias, level_up, level_down), channel.spice, which joins them and holds the wire loads between blocks, and the folded-cascode shaper that is not in the channel yet |
 | layout/ | klayout.db script that draws the charge amplifier (`make layout` writes build/layout/csa.gds), and its picture |
-| benches/ | plain ngspice decks, one a bench of a configuration in `signoff/`, the board they share (board.inc, gain_code.inc), the trim bench and the measurement steps |
+| benches/ | plain ngspice decks, one a bench of a configuration in `signoff/`, the board they share (board.inc, gain_code.inc, shunt.inc), the trim bench and the measurement steps |
 | rtl/, tb/ | the trim search and event sequencer in SystemVerilog, its d_cosim wrapper, and its Icarus bench |
 | flow/ | the logic's flow: its OpenROAD flow configuration, constraints and timing script (`make flow`) |
 | model/ | the channel model and its bench (doc/model.rst), and the measurement code (nonlinearity, linear range, noise by device, pulse peaks) |
