@@ -1,6 +1,7 @@
 * leakage: baseline at vsh against strip leakage, and the trim-mode threshold at codes 0 and 15
 
 .include board.inc
+.include shunt.inc
 
 * test input at rest
 vtest test_src test_return 1.0
@@ -27,7 +28,6 @@ rreset logic_high reset 1k
 
 xchan in test aout trim3 trim2 trim1 trim0 trim_mode gain3 gain2 gain1 gain0 write read reset disc peak vdd_in vdd vddd vss channel
 .include ../circuits/channel.spice
-.include operating_point.inc
 
 * ADC input on aout, logic inputs on disc and peak
 caout aout 0 2p

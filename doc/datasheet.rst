@@ -93,13 +93,12 @@ Every bench feeds each supply through its own 2 Ohm pad and returns vss through 
 Results
 -------
 
-The figures come from a whole ``signoff run signoff/channel.toml`` of this tree on this machine
-(8 cores), with the first shaper in the channel. The clean-clone CI run of the same tree is recorded in
-the README. Transistor figures are from the schematics of every block but the charge amplifier,
-which is extracted from its layout. Gain and ENC are per charge at the input, from a current pulse
-of known area out of the input. The model rows come from the model bench with the solver's shunt
-(four runs through ``signoff sim`` after that run, the only change being the shunt). The corners are
-tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C).
+The figures come from ``signoff run signoff/channel.toml`` in the CI run of commit bc2bbd2 on a
+clean clone, with the first shaper in the channel. Transistor figures are from the schematics of
+every block but the charge amplifier, which is extracted from its layout. Gain and ENC are per charge
+at the input, from a current pulse of known area out of the input. The model rows come from the model
+bench of the same run. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C)
+and ff_hot (3.6 V, 85 C).
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +310,7 @@ gave no figure.
 Baseline against leakage
 ------------------------
 
-At tt the baseline at vsh moves 74.8 mV for each nA of strip leakage, and the trim covers 0.70 to
+At tt the baseline at vsh moves 74.9 mV for each nA of strip leakage, and the trim covers 0.70 to
 1.23 nA. At ff_hot the baseline at 1 nA already lies above the trim's reach. The leakage page gives
 the sweep at each corner and the command that made it.
 

@@ -477,6 +477,6 @@ Operating point without nodesets (R32)
    moved the gain from 19.54598 to 19.54608 mV/fC and the undershoot from 0.03415 to 0.03418 %.
    Decks of an earlier tree carried 1 TOhm on every node, which lifted the baseline 12 mV through
    the input device's 60 gate nodes (Shunt resistance on the extracted input), so the shunt sits
-   a hundred times higher. The channel and trim benches dropped their nodesets with it. The
-   leakage sweep keeps them and was not run with the shunt. The trim bench has no shunt and runs
-   at tt only, where it found its operating points without either.
+   a hundred times higher. The channel, trim and leakage benches dropped their nodesets with it,
+   and the nodeset file is gone. The trim bench's threshold decks have no shunt and run at tt
+   only, where 17 of 20 samples found their operating points without either.

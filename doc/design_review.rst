@@ -86,7 +86,7 @@ test that is not built yet; such items stand in the pending list.
        corner.
      - noted
      - Both are stated in the README. A baseline holder is a later mode.
-     - ``make leakage-sweep``, 0 to 2 nA at every corner: 74.8 mV per nA at tt (the leakage page).
+     - ``make leakage-sweep``, 0 to 2 nA at every corner: 74.9 mV per nA at tt (the leakage page).
    * - R13
      - A disc toggle changed the vdd current by 10 uA, which the input pMOS with its source on vdd
        turned into 0.6 fC at the input, and the search decided on the 2 us tail.

@@ -11,15 +11,18 @@ discriminator in event mode and the peak detector in reset. One sweep goes from 
 before. At 1 nA the bench then sets the discriminator to trim mode and reads the threshold at codes
 0 and 15 from two more operating points. All figures come from the schematic with the charge
 amplifier extracted from its layout; the other blocks are on their schematics. They were read from
-one run of ``make leakage-sweep``, which runs, for each corner (CORNER one of tt, ss_cold, ss_hot
-and ff_hot):
+one run of ``make leakage-sweep`` on the tree of commit bc2bbd2, the four corners side by side, with
+the leakage deck taking the 1e14 Ohm shunt of the other channel benches instead of the bias cores'
+nodesets. The target runs, for each corner (CORNER one of tt, ss_cold, ss_hot and ff_hot):
 
 .. code-block:: sh
 
    signoff sim benches/leakage.toml leakage --corner CORNER --out build/leakage/CORNER
 
-No run's log shows a transient operating point, and the bench's step that works out the figures
-fails if one does.
+No run's log shows a transient operating point in the sweeps, and the bench's step that works out the
+figures fails if one does. At ss_cold both sweeps ran, but the operating point at code 0 in trim mode
+failed in every stepping mode and went on to a transient one, so that corner has baselines and no
+trim window.
 
 Earlier forms of the sweep failed at tt. A fresh operating point at no leakage failed in every
 stepping mode, and ngspice went on to a transient operating point. A sweep step from 0.25 nA
@@ -41,65 +44,65 @@ Baseline at vsh in mV, from the runs above:
      - ss_hot
      - ff_hot
    * - 0
-     - 353.16
-     - 345.16
-     - 369.38
-     - 484.94
+     - 353.14
+     - 345.23
+     - 369.45
+     - 490.03
    * - 0.25
-     - 371.72
-     - 365.12
-     - 388.49
-     - 497.42
+     - 371.87
+     - 365.31
+     - 388.76
+     - 502.51
    * - 0.5
-     - 390.40
-     - 385.36
-     - 408.52
-     - 510.94
+     - 390.59
+     - 385.59
+     - 408.88
+     - 515.98
    * - 0.75
-     - 409.08
-     - 405.73
-     - 428.84
-     - 524.72
+     - 409.32
+     - 405.97
+     - 429.25
+     - 529.67
    * - 1
-     - 427.77
-     - 426.13
-     - 449.23
-     - 538.59
+     - 428.04
+     - 426.38
+     - 449.67
+     - 543.47
    * - 1.25
-     - 446.50
-     - 446.54
-     - 469.62
-     - 552.63
+     - 446.78
+     - 446.79
+     - 470.09
+     - 557.44
    * - 1.5
-     - 465.22
-     - 466.95
-     - 490.02
-     - 566.86
+     - 465.50
+     - 467.20
+     - 490.53
+     - 571.61
    * - 1.75
-     - 483.94
-     - 487.36
-     - 510.50
-     - 581.25
+     - 484.23
+     - 487.61
+     - 511.04
+     - 585.92
    * - 2
-     - 502.67
-     - 507.77
-     - 531.06
-     - 595.76
+     - 502.96
+     - 508.02
+     - 531.63
+     - 600.34
    * - Slope, least squares over 0 to 2 nA (mV/nA)
-     - 74.78
-     - 81.41
-     - 81.10
-     - 55.64
+     - 74.91
+     - 81.47
+     - 81.31
+     - 55.37
    * - Slope between 0.75 and 1.25 nA (mV/nA)
-     - 74.84
-     - 81.63
-     - 81.56
-     - 55.82
+     - 74.92
+     - 81.64
+     - 81.69
+     - 55.53
 
-Between neighbouring points of the table the slope lies from 74.2 to 74.9 mV/nA at tt, from 79.8
-to 81.6 mV/nA at ss_cold and from 76.4 to 82.2 mV/nA at ss_hot, lowest near no leakage. At ff_hot
-the baseline sits 132 mV higher at no leakage than at tt, and its slope rises from 49.9 to
-58.0 mV/nA over the sweep.
+Between neighbouring points of the table the slope lies from 74.9 to 74.9 mV/nA at tt, from 80.3
+to 81.7 mV/nA at ss_cold and from 77.2 to 82.3 mV/nA at ss_hot, lowest near no leakage. At ff_hot
+the baseline sits 137 mV higher at no leakage than at tt, and its slope rises from 49.9 to
+57.7 mV/nA over the sweep.
 
 Leakage that the trim covers
 ----------------------------
@@ -108,8 +111,7 @@ The trim window is measured, not computed: the bench reads the trim-mode thresho
 15 in the same run, and the LSB is a fifteenth of their difference. The search keeps a trial bit
 while the baseline lies above the trim-mode threshold, so it ends on the highest code whose
 trim-mode threshold lies below the baseline. By the discriminator's unit currents the event threshold
-lies 8 LSB above the trim-mode threshold of the same code (I1fC went from 8.5 to 8 units after these
-runs), so it then lies 7.5 LSB above the baseline within half an LSB, and a pulsed event needs about
+lies 8 LSB above the trim-mode threshold of the same code, so it then lies 7.5 LSB above the baseline within half an LSB, and a pulsed event needs about
 half an LSB more than that static decision. This holds for a baseline from the trim-mode threshold at code 0 up to the one at code 15 plus
 one LSB, a window of 16 LSB. A lower baseline leaves the threshold further above it, and a higher
 one leaves the threshold closer to it. At codes 0 and 15 the logic raises its trim-limit flag, so
@@ -126,48 +128,48 @@ the leakage that the trim covers. The runs above gave:
      - ss_hot
      - ff_hot
    * - vbl (mV)
-     - 351.45
-     - 343.78
-     - 356.00
-     - 357.58
+     - 351.61
+     - no figure
+     - 356.14
+     - 357.76
    * - Trim-mode threshold, code 0 (mV)
-     - 405.41
-     - 396.21
-     - 410.43
-     - 412.99
+     - 405.57
+     - no figure
+     - 410.57
+     - 413.17
    * - Trim-mode threshold, code 15 (mV)
-     - 442.75
-     - 432.63
-     - 447.91
-     - 451.02
+     - 442.91
+     - no figure
+     - 448.06
+     - 451.20
    * - LSB (mV)
      - 2.490
-     - 2.428
+     - no figure
      - 2.499
      - 2.536
    * - Window for the baseline (mV)
-     - 405.41 to 445.24
-     - 396.21 to 435.06
-     - 410.43 to 450.41
-     - 412.99 to 453.56
+     - 405.57 to 445.40
+     - no figure
+     - 410.57 to 450.56
+     - 413.17 to 453.74
    * - Leakage covered (nA)
-     - 0.701 to 1.233
-     - 0.633 to 1.109
-     - 0.523 to 1.015
+     - 0.700 to 1.232
+     - no figure
+     - 0.521 to 1.011
      - none from 0 to 2 nA
    * - Covered below 1 nA (nA)
-     - 0.299
-     - 0.367
-     - 0.477
+     - 0.300
+     - no figure
+     - 0.479
      - none
    * - Covered above 1 nA (nA)
-     - 0.233
-     - 0.109
-     - 0.015
+     - 0.232
+     - no figure
+     - 0.011
      - none
 
-The window is about 0.5 nA wide at tt and at the slow corners, but it is not centred on 1 nA: at
-ss_hot the baseline at 1 nA lies 1.2 mV below the top of the window, so a little more leakage sends
-the search to code 15 with the threshold less than 1 fC above the baseline. At ff_hot the baseline
-at 1 nA lies 85.0 mV above the window, and even at no leakage it lies above it. At that corner
-the trim covers no leakage in the sweep, and by the search rule above the search ends on code 15.
+The window is about 0.5 nA wide at tt and ss_hot, but it is not centred on 1 nA: at ss_hot the
+baseline at 1 nA lies 0.9 mV below the top of the window, so a little more leakage sends the search
+to code 15 with the threshold less than 1 fC above the baseline. At ff_hot the baseline at 1 nA lies
+89.7 mV above the window, and even at no leakage it lies above it. At that corner the trim covers no
+leakage in the sweep, and by the search rule above the search ends on code 15.

@@ -56,12 +56,11 @@ because ngspice's devices are silent in a transient.
 
 ## Results
 
-The figures below come from a whole `signoff run signoff/channel.toml` of this tree on this machine (8 cores),
+The figures below come from `signoff run signoff/channel.toml` in the CI run of commit bc2bbd2 on a clean clone,
 with the charge amplifier extracted from its layout and every other block on its schematic (estimated wire
 loads and junction areas). The shaper is the first channel's. The corners are the locked ones: tt (3.3 V,
 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Gain and ENC are per charge at
-the input, from a current pulse of known area out of the input. The model rows come from four model bench runs
-through `signoff sim` after that run, once the model bench took the solver's shunt.
+the input, from a current pulse of known area out of the input.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -94,17 +93,20 @@ through `signoff sim` after that run, once the model bench took the solver's shu
 | Noise slope from the model (stretch) | at most 8 e/pF | 4.45 | 3.32 | 5.13 | 5.67 | met |
 | Americium line FWHM from the model (stretch, keV) | | 3.08 | 2.93 | 3.49 | 3.94 | printed |
 
-`signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS in the CI run of
-a280516 (DRC, LVS and its loop phase margin after extraction). Of the planted faults, the compensation
+`signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS in the same run
+(DRC, LVS and its loop phase margin after extraction). Of the planted faults, the compensation
 capacitor at a hundredth of its area is caught by the phase margin row and the trim search's majority one
 sample short by the logic bench. The missing Mpz copy raises the undershoot to 1.70 % at tt, but its pulse run
 at ss_cold finds no operating point, so signoff counts it as not caught; stage 2's resistor at twice its length
 is not counted because the gain row already misses at three corners with the first shaper. Both stand in
 signoff/pending.
 
-The last clean-clone CI run (`.ci/run` with an empty HOME) was of commit a280516 and took 73 minutes on
-8 cores, when the channel and linearity runs at ss_cold did not finish within their 30-minute time-out. The
-whole channel run of this tree took 22.7 minutes on 8 cores (18.7 for the rows, 4.0 for the planted faults).
+The CI run of commit bc2bbd2 on a clean clone (`.ci/run` with an empty HOME) took 22.6 minutes on 8 cores:
+18.0 for the channel rows, 3.7 for the planted faults, and the rest for the build, the charge amplifier's
+configuration and the tests. The channel configuration ended SIGNOFF OPEN, with every unmet row and both
+uncounted faults in signoff/pending, and the 24 tests passed. Commits after it change documents, the pending
+list's own rows, the leakage sweep's deck, which runs outside CI, and the order of the benches in
+signoff/channel.toml back to that before it, and remove the nodeset file that no bench included any more.
 
 Known limitations of this version:
 
@@ -123,9 +125,9 @@ Known limitations of this version:
   corner), against the plan's 600 uA within 10 %.
 - The held amplitude sits about 4 to 65 mV above the shaped peak, most at ff_hot, against the 3 mV goal. It is
   not traced yet.
-- The baseline at vsh moves by 74.8 mV for each nA of strip leakage at tt, and the threshold trim covers
-  0.70 to 1.23 nA at tt and no leakage at ff_hot (the leakage page, from `make leakage-sweep` on an earlier
-  tree).
+- The baseline at vsh moves by 74.9 mV for each nA of strip leakage at tt, and the threshold trim covers
+  0.70 to 1.23 nA at tt and no leakage at ff_hot (the leakage page, from `make leakage-sweep` on the tree of
+  commit bc2bbd2).
 - The co-simulated logic is not in the power figure (the level shifters' 1.2 V supply is).
 
 ## Getting started
