@@ -88,9 +88,10 @@ noise, ripple, power and channel benches were not run at the crossings.
 Results
 -------
 
-The commands are ``signoff sim benches/crossings.toml BENCH --corner CORNER -j 1 --out
-build/crossings/CORNER/BENCH``, which ``make crossings`` runs; the kick figures come from the same
-command for the kick bench, run again after the change to 20 ns steps. The release figure is the larger of its two temperatures.
+The figures come from one run of the target's 32 commands on the tree of commit bf40db3, six at a time
+(``make -k -j 6`` on the target's list of runs) on the machine's 8 cores. The commands are
+``signoff sim benches/crossings.toml BENCH --corner CORNER -j 1 --out build/crossings/CORNER/BENCH``.
+The release figure is the larger of its two temperatures.
 
 .. list-table::
    :header-rows: 1
@@ -102,37 +103,42 @@ command for the kick bench, run again after the change to 20 ns steps. The relea
      - release bandgap_startup_ua
      - kick kick_fc
    * - slow_cold
-     - 75.85
+     - 85.92
      - 62.99
-     - 2.3765, 2.4034
+     - 2.3766, 2.4034
      - 4.8e-7
-     - 0.01256
+     - no figure: no operating point
    * - fast_hot_low_supply
-     - 73.68
+     - 87.23
      - 61.12
      - 2.3909, 2.4150
      - 3.1e-6
      - no figure: disc never toggles
    * - slow_mos_fast_passives
-     - 77.23
-     - no figure: no operating point
-     - 2.6418, 2.6711
+     - 86.35
+     - 62.32
+     - 2.6419, 2.6712
      - 4.9e-7
-     - 0.01161
+     - 0.006405
    * - fast_mos_slow_passives
-     - 74.17
+     - 86.02
      - 61.30
      - 2.1969, 2.2157
      - 3.1e-6
-     - no figure: disc never toggles, vsh at the rail
+     - 0.01462
 
-The headroom bench (the least saturation margin, vds less vdss, of each shaper stage at rest, and
-the event threshold at code 4 against the baseline) gave:
+The release bench also ran at the four locked corners, where the start-up device carries at most
+3.2e-6 uA. The headroom bench gave no figure at any corner: it names the folded-cascode shaper's
+devices (xmp1a and the rest), which the channel's first shaper does not have, so ngspice stops on
+"no such device or model name" (at slow_cold its first operating point failed in every stepping
+mode, and the run was stopped after 14 minutes). It was written while the folded-cascode shaper was in the channel
+and was not changed when the first shaper came back. Its figures from an earlier run on the first
+shaper, kept below for the failures they show, are therefore not of this tree.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner (earlier run)
      - Stage 1 least margin (V)
      - Stage 2 least margin (V)
      - Stage 1 input error (mV)
@@ -173,28 +179,29 @@ the event threshold at code 4 against the baseline) gave:
      - 22.30
      - -95.17
 
-At ss_cold the headroom bench found no operating point.
+In that run the headroom bench found no operating point at ss_cold.
 
 Failures
 --------
 
 Shaper stage 1 at the fast, hot corners
-   Stage 1's input pair leaves saturation (least margin -0.112 V at fast_hot_low_supply and
+   In the earlier run stage 1's input pair left saturation (least margin -0.112 V at fast_hot_low_supply and
    -0.124 V at ff_hot), its loop gain at 10 Hz falls to 39 at fast_hot_low_supply against 709 to
    2435 at the other crossings, and pz stands 16 to 22 mV off vref_in. The baseline then lies above
    the trim's reach: even at code 15 disc stays high, so the kick bench has no figure at
    fast_hot_low_supply. This is the hot fault of the first shaper that the pending list carries.
 
 vsh at the rail at fast MOS with slow passives
-   The baseline rests at 0.312 V. When the trim code switches from 15 to 0 at 10 us, vsh goes to
-   3.54 V and stays near the rail through the peak detector's phases, and disc never toggles. The
-   cause is not traced.
+   In the earlier run the baseline rested at 0.312 V, and when the trim code switched from 15 to 0
+   at 10 us vsh went to 3.54 V and disc never toggled. In this run the kick bench there toggles and
+   gives 0.01462 fC. The cause of the earlier state was not traced.
 
 No operating point
-   The stability bench at slow_mos_fast_passives and the headroom bench at ss_cold found no
-   operating point (every stepping mode failed). The stability bench converged there with an
-   earlier bandgap start-up, which did not leave kickbg floating in the zero-current state (see the
-   design failures).
+   In this run the kick bench at slow_cold found no operating point (plain Newton, gmin and source
+   stepping failed, and the transient fallback stopped with "timestep too small"). The stability
+   bench, which found none at slow_mos_fast_passives in the earlier run, now converges there with
+   the shunt of 1e14 Ohm on every node; the kick bench takes the same shunt and still fails at
+   slow_cold.
 
 Mended
    The bandgap's start-up device stayed on at fast MOS, slow passives, 3.6 V and -40 C in the first

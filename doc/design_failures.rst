@@ -480,3 +480,11 @@ Operating point without nodesets (R32)
    a hundred times higher. The channel, trim and leakage benches dropped their nodesets with it,
    and the nodeset file is gone. The trim bench's threshold decks have no shunt and run at tt
    only, where 17 of 20 samples found their operating points without either.
+
+Headroom bench on the wrong shaper
+   The headroom bench tabulates the saturation margin of every device of the folded-cascode
+   shaper, by device name, because it was written while that shaper was in the channel. When the
+   first shaper came back into the channel the bench was not changed, so in the crossings run of
+   bf40db3 ngspice stopped on "no such device or model name" at every corner but slow_cold, where the
+   operating point failed first, and the bench gave no figure. Found in that run, outside CI. Not mended: the bench needs the first shaper's device list,
+   or the folded-cascode shaper in the channel.

@@ -11,7 +11,7 @@ discriminator in event mode and the peak detector in reset. One sweep goes from 
 before. At 1 nA the bench then sets the discriminator to trim mode and reads the threshold at codes
 0 and 15 from two more operating points. All figures come from the schematic with the charge
 amplifier extracted from its layout; the other blocks are on their schematics. They were read from
-one run of ``make leakage-sweep`` on the tree of commit bc2bbd2, the four corners side by side, with
+one run of ``make leakage-sweep`` on the tree of commit bf40db3, the four corners side by side, with
 the leakage deck taking the 1e14 Ohm shunt of the other channel benches instead of the bias cores'
 nodesets. The target runs, for each corner (CORNER one of tt, ss_cold, ss_hot and ff_hot):
 

@@ -56,7 +56,7 @@ because ngspice's devices are silent in a transient.
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml` in the CI run of commit bc2bbd2 on a clean clone,
+The figures below come from `signoff run signoff/channel.toml` in the CI run of commit bf40db3 on a clean clone,
 with the charge amplifier extracted from its layout and every other block on its schematic (estimated wire
 loads and junction areas). The shaper is the first channel's. The corners are the locked ones: tt (3.3 V,
 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Gain and ENC are per charge at
@@ -101,12 +101,11 @@ at ss_cold finds no operating point, so signoff counts it as not caught; stage 2
 is not counted because the gain row already misses at three corners with the first shaper. Both stand in
 signoff/pending.
 
-The CI run of commit bc2bbd2 on a clean clone (`.ci/run` with an empty HOME) took 22.6 minutes on 8 cores:
-18.0 for the channel rows, 3.7 for the planted faults, and the rest for the build, the charge amplifier's
+The CI run of commit bf40db3 on a clean clone (`.ci/run` with an empty HOME) took 23.7 minutes on 8 cores:
+18.8 for the channel rows, 4.0 for the planted faults, and the rest for the build, the charge amplifier's
 configuration and the tests. The channel configuration ended SIGNOFF OPEN, with every unmet row and both
-uncounted faults in signoff/pending, and the 24 tests passed. Commits after it change documents, the pending
-list's own rows, the leakage sweep's deck, which runs outside CI, and the order of the benches in
-signoff/channel.toml back to that before it, and remove the nodeset file that no bench included any more.
+uncounted faults in signoff/pending, and the 24 tests passed. Commits after it change documents and the
+pending list's own rows only.
 
 Known limitations of this version:
 
@@ -127,7 +126,7 @@ Known limitations of this version:
   not traced yet.
 - The baseline at vsh moves by 74.9 mV for each nA of strip leakage at tt, and the threshold trim covers
   0.70 to 1.23 nA at tt and no leakage at ff_hot (the leakage page, from `make leakage-sweep` on the tree of
-  commit bc2bbd2).
+  commit bf40db3).
 - The co-simulated logic is not in the power figure (the level shifters' 1.2 V supply is).
 
 ## Getting started
