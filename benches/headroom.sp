@@ -5,8 +5,10 @@
 * event mode, peak detector in reset. Its shaper gives the margins at rest and the input pairs'
 * margins (R30). A second shaper with its own bias cell, its reference at the channel's vref_in,
 * is held by a DC current into pz at vsh 0.33 V and then at 2.2 V (R37).
+* The device lists are the channel's shaper's (circuits/shaper.spice).
 
 .include board.inc
+.include shunt.inc
 
 vtest test_src test_return 1.0
 rtest test_src test 50
@@ -51,27 +53,29 @@ let xmt1a_margin_v = abs(@n.xchan.xshaper.xmt1a.nsg13_hv_nmos[vds]) - abs(@n.xch
 let stage1_least_margin_v = min(stage1_least_margin_v, xmt1a_margin_v)
 let xmt1b_margin_v = abs(@n.xchan.xshaper.xmt1b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmt1b.nsg13_hv_nmos[vdss])
 let stage1_least_margin_v = min(stage1_least_margin_v, xmt1b_margin_v)
+let xmt1c_margin_v = abs(@n.xchan.xshaper.xmt1c.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmt1c.nsg13_hv_nmos[vdss])
+let stage1_least_margin_v = min(stage1_least_margin_v, xmt1c_margin_v)
 let xmi1a_margin_v = abs(@n.xchan.xshaper.xmi1a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmi1a.nsg13_hv_nmos[vdss])
 let stage1_least_margin_v = min(stage1_least_margin_v, xmi1a_margin_v)
 let xmi1b_margin_v = abs(@n.xchan.xshaper.xmi1b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmi1b.nsg13_hv_nmos[vdss])
 let stage1_least_margin_v = min(stage1_least_margin_v, xmi1b_margin_v)
-let xmp1a_margin_v = abs(@n.xchan.xshaper.xmp1a.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmp1a.nsg13_hv_pmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmp1a_margin_v)
-let xmp1b_margin_v = abs(@n.xchan.xshaper.xmp1b.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmp1b.nsg13_hv_pmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmp1b_margin_v)
-let xmc1a_margin_v = abs(@n.xchan.xshaper.xmc1a.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmc1a.nsg13_hv_pmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmc1a_margin_v)
-let xmc1b_margin_v = abs(@n.xchan.xshaper.xmc1b.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmc1b.nsg13_hv_pmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmc1b_margin_v)
-let xmm1a_margin_v = abs(@n.xchan.xshaper.xmm1a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmm1a.nsg13_hv_nmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmm1a_margin_v)
-let xmm1b_margin_v = abs(@n.xchan.xshaper.xmm1b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmm1b.nsg13_hv_nmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmm1b_margin_v)
-let xmo1_margin_v = abs(@n.xchan.xshaper.xmo1.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmo1.nsg13_hv_nmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmo1_margin_v)
-let xms1_margin_v = abs(@n.xchan.xshaper.xms1.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xms1.nsg13_hv_pmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xms1_margin_v)
-print xmt1a_margin_v xmt1b_margin_v xmi1a_margin_v xmi1b_margin_v xmp1a_margin_v xmp1b_margin_v xmc1a_margin_v xmc1b_margin_v xmm1a_margin_v xmm1b_margin_v xmo1_margin_v xms1_margin_v
+let xml1a_margin_v = abs(@n.xchan.xshaper.xml1a.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xml1a.nsg13_hv_pmos[vdss])
+let stage1_least_margin_v = min(stage1_least_margin_v, xml1a_margin_v)
+let xml1b_margin_v = abs(@n.xchan.xshaper.xml1b.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xml1b.nsg13_hv_pmos[vdss])
+let stage1_least_margin_v = min(stage1_least_margin_v, xml1b_margin_v)
+let xmo1a_margin_v = abs(@n.xchan.xshaper.xmo1a.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmo1a.nsg13_hv_pmos[vdss])
+let stage1_least_margin_v = min(stage1_least_margin_v, xmo1a_margin_v)
+let xmo1b_margin_v = abs(@n.xchan.xshaper.xmo1b.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmo1b.nsg13_hv_pmos[vdss])
+let stage1_least_margin_v = min(stage1_least_margin_v, xmo1b_margin_v)
+let xms1a_margin_v = abs(@n.xchan.xshaper.xms1a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xms1a.nsg13_hv_nmos[vdss])
+let stage1_least_margin_v = min(stage1_least_margin_v, xms1a_margin_v)
+let xms1b_margin_v = abs(@n.xchan.xshaper.xms1b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xms1b.nsg13_hv_nmos[vdss])
+let stage1_least_margin_v = min(stage1_least_margin_v, xms1b_margin_v)
+let xms1c_margin_v = abs(@n.xchan.xshaper.xms1c.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xms1c.nsg13_hv_nmos[vdss])
+let stage1_least_margin_v = min(stage1_least_margin_v, xms1c_margin_v)
+print xmt1a_margin_v xmt1b_margin_v xmt1c_margin_v xmi1a_margin_v xmi1b_margin_v xml1a_margin_v xml1b_margin_v xmo1a_margin_v xmo1b_margin_v xms1a_margin_v
+print xms1b_margin_v xms1c_margin_v
+
 let stage2_least_margin_v = 10
 let xmt2a_margin_v = abs(@n.xchan.xshaper.xmt2a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmt2a.nsg13_hv_nmos[vdss])
 let stage2_least_margin_v = min(stage2_least_margin_v, xmt2a_margin_v)
@@ -81,67 +85,44 @@ let xmi2a_margin_v = abs(@n.xchan.xshaper.xmi2a.nsg13_hv_nmos[vds]) - abs(@n.xch
 let stage2_least_margin_v = min(stage2_least_margin_v, xmi2a_margin_v)
 let xmi2b_margin_v = abs(@n.xchan.xshaper.xmi2b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmi2b.nsg13_hv_nmos[vdss])
 let stage2_least_margin_v = min(stage2_least_margin_v, xmi2b_margin_v)
-let xmp2a_margin_v = abs(@n.xchan.xshaper.xmp2a.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmp2a.nsg13_hv_pmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmp2a_margin_v)
-let xmp2b_margin_v = abs(@n.xchan.xshaper.xmp2b.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmp2b.nsg13_hv_pmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmp2b_margin_v)
-let xmc2a_margin_v = abs(@n.xchan.xshaper.xmc2a.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmc2a.nsg13_hv_pmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmc2a_margin_v)
-let xmc2b_margin_v = abs(@n.xchan.xshaper.xmc2b.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmc2b.nsg13_hv_pmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmc2b_margin_v)
-let xmm2a_margin_v = abs(@n.xchan.xshaper.xmm2a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmm2a.nsg13_hv_nmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmm2a_margin_v)
-let xmm2b_margin_v = abs(@n.xchan.xshaper.xmm2b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmm2b.nsg13_hv_nmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmm2b_margin_v)
-let xmo2_margin_v = abs(@n.xchan.xshaper.xmo2.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmo2.nsg13_hv_nmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmo2_margin_v)
-let xms2_margin_v = abs(@n.xchan.xshaper.xms2.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xms2.nsg13_hv_pmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xms2_margin_v)
-print xmt2a_margin_v xmt2b_margin_v xmi2a_margin_v xmi2b_margin_v xmp2a_margin_v xmp2b_margin_v xmc2a_margin_v xmc2b_margin_v xmm2a_margin_v xmm2b_margin_v xmo2_margin_v xms2_margin_v
-let buffer_least_margin_v = 10
-let xmtra_margin_v = abs(@n.xchan.xshaper.xmtra.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmtra.nsg13_hv_nmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmtra_margin_v)
-let xmira_margin_v = abs(@n.xchan.xshaper.xmira.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmira.nsg13_hv_nmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmira_margin_v)
-let xmirb_margin_v = abs(@n.xchan.xshaper.xmirb.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmirb.nsg13_hv_nmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmirb_margin_v)
-let xmpra_margin_v = abs(@n.xchan.xshaper.xmpra.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmpra.nsg13_hv_pmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmpra_margin_v)
-let xmprb_margin_v = abs(@n.xchan.xshaper.xmprb.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmprb.nsg13_hv_pmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmprb_margin_v)
-let xmcra_margin_v = abs(@n.xchan.xshaper.xmcra.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmcra.nsg13_hv_pmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmcra_margin_v)
-let xmcrb_margin_v = abs(@n.xchan.xshaper.xmcrb.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmcrb.nsg13_hv_pmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmcrb_margin_v)
-let xmmra_margin_v = abs(@n.xchan.xshaper.xmmra.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmmra.nsg13_hv_nmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmmra_margin_v)
-let xmmrb_margin_v = abs(@n.xchan.xshaper.xmmrb.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmmrb.nsg13_hv_nmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmmrb_margin_v)
-let xmor_margin_v = abs(@n.xchan.xshaper.xmor.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmor.nsg13_hv_nmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmor_margin_v)
-let xmsr_margin_v = abs(@n.xchan.xshaper.xmsr.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmsr.nsg13_hv_pmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmsr_margin_v)
+let xml2a_margin_v = abs(@n.xchan.xshaper.xml2a.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xml2a.nsg13_hv_pmos[vdss])
+let stage2_least_margin_v = min(stage2_least_margin_v, xml2a_margin_v)
+let xml2b_margin_v = abs(@n.xchan.xshaper.xml2b.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xml2b.nsg13_hv_pmos[vdss])
+let stage2_least_margin_v = min(stage2_least_margin_v, xml2b_margin_v)
+let xmo2a_margin_v = abs(@n.xchan.xshaper.xmo2a.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmo2a.nsg13_hv_pmos[vdss])
+let stage2_least_margin_v = min(stage2_least_margin_v, xmo2a_margin_v)
+let xmo2b_margin_v = abs(@n.xchan.xshaper.xmo2b.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmo2b.nsg13_hv_pmos[vdss])
+let stage2_least_margin_v = min(stage2_least_margin_v, xmo2b_margin_v)
+let xmo2c_margin_v = abs(@n.xchan.xshaper.xmo2c.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmo2c.nsg13_hv_pmos[vdss])
+let stage2_least_margin_v = min(stage2_least_margin_v, xmo2c_margin_v)
+let xms2a_margin_v = abs(@n.xchan.xshaper.xms2a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xms2a.nsg13_hv_nmos[vdss])
+let stage2_least_margin_v = min(stage2_least_margin_v, xms2a_margin_v)
+let xms2b_margin_v = abs(@n.xchan.xshaper.xms2b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xms2b.nsg13_hv_nmos[vdss])
+let stage2_least_margin_v = min(stage2_least_margin_v, xms2b_margin_v)
+let xms2c_margin_v = abs(@n.xchan.xshaper.xms2c.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xms2c.nsg13_hv_nmos[vdss])
+let stage2_least_margin_v = min(stage2_least_margin_v, xms2c_margin_v)
+print xmt2a_margin_v xmt2b_margin_v xmi2a_margin_v xmi2b_margin_v xml2a_margin_v xml2b_margin_v xmo2a_margin_v xmo2b_margin_v xmo2c_margin_v xms2a_margin_v
+print xms2b_margin_v xms2c_margin_v
+
+let bias_least_margin_v = 10
 let xmb1_margin_v = abs(@n.xchan.xshaper.xmb1.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmb1.nsg13_hv_pmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmb1_margin_v)
+let bias_least_margin_v = min(bias_least_margin_v, xmb1_margin_v)
 let xmb2_margin_v = abs(@n.xchan.xshaper.xmb2.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmb2.nsg13_hv_pmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmb2_margin_v)
+let bias_least_margin_v = min(bias_least_margin_v, xmb2_margin_v)
 let xmb3_margin_v = abs(@n.xchan.xshaper.xmb3.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmb3.nsg13_hv_nmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmb3_margin_v)
-let xmpd_margin_v = abs(@n.xchan.xshaper.xmpd.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmpd.nsg13_hv_pmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmpd_margin_v)
-let xmps_margin_v = abs(@n.xchan.xshaper.xmps.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmps.nsg13_hv_nmos[vdss])
-let buffer_least_margin_v = min(buffer_least_margin_v, xmps_margin_v)
-print xmtra_margin_v xmira_margin_v xmirb_margin_v xmpra_margin_v xmprb_margin_v xmcra_margin_v xmcrb_margin_v xmmra_margin_v xmmrb_margin_v xmor_margin_v xmsr_margin_v xmb1_margin_v xmb2_margin_v xmb3_margin_v xmpd_margin_v xmps_margin_v
+let bias_least_margin_v = min(bias_least_margin_v, xmb3_margin_v)
+print xmb1_margin_v xmb2_margin_v xmb3_margin_v
+
 * input pairs (R30)
 let stage1_pair_margin_v = min(xmi1a_margin_v, xmi1b_margin_v)
 let stage2_pair_margin_v = min(xmi2a_margin_v, xmi2b_margin_v)
-let buffer_pair_margin_v = min(xmira_margin_v, xmirb_margin_v)
 let stage1_input_error_mv = (v(xchan.vref_in) - v(xchan.pz))*1e3
 let baseline_above_vbl_mv = (v(xchan.vsh) - v(xchan.vbl))*1e3
 let threshold_above_baseline_mv = (v(xchan.vthr) - v(xchan.vsh))*1e3
 let vref_in_below_vdd_v = v(vdd) - v(xchan.vref_in)
-print stage1_least_margin_v stage2_least_margin_v buffer_least_margin_v stage1_pair_margin_v stage2_pair_margin_v buffer_pair_margin_v
+print stage1_least_margin_v stage2_least_margin_v bias_least_margin_v stage1_pair_margin_v stage2_pair_margin_v
 print stage1_input_error_mv baseline_above_vbl_mv threshold_above_baseline_mv vref_in_below_vdd_v
+
 * the held shaper, its reference at the channel's vref_in
 let channel_vref = v(xchan.vref_in)
 alter vheldref dc = $&channel_vref
@@ -167,56 +148,30 @@ let low_xmb2_margin_v = abs(@n.xheld.xmb2.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmb
 let low_least_margin_v = min(low_least_margin_v, low_xmb2_margin_v)
 let low_xmb3_margin_v = abs(@n.xheld.xmb3.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmb3.nsg13_hv_nmos[vdss])
 let low_least_margin_v = min(low_least_margin_v, low_xmb3_margin_v)
-let low_xmpd_margin_v = abs(@n.xheld.xmpd.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmpd.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmpd_margin_v)
-let low_xmps_margin_v = abs(@n.xheld.xmps.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmps.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmps_margin_v)
-let low_xmtra_margin_v = abs(@n.xheld.xmtra.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmtra.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmtra_margin_v)
-let low_xmira_margin_v = abs(@n.xheld.xmira.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmira.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmira_margin_v)
-let low_xmirb_margin_v = abs(@n.xheld.xmirb.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmirb.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmirb_margin_v)
-let low_xmpra_margin_v = abs(@n.xheld.xmpra.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmpra.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmpra_margin_v)
-let low_xmprb_margin_v = abs(@n.xheld.xmprb.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmprb.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmprb_margin_v)
-let low_xmcra_margin_v = abs(@n.xheld.xmcra.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmcra.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmcra_margin_v)
-let low_xmcrb_margin_v = abs(@n.xheld.xmcrb.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmcrb.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmcrb_margin_v)
-let low_xmmra_margin_v = abs(@n.xheld.xmmra.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmmra.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmmra_margin_v)
-let low_xmmrb_margin_v = abs(@n.xheld.xmmrb.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmmrb.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmmrb_margin_v)
-let low_xmor_margin_v = abs(@n.xheld.xmor.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmor.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmor_margin_v)
-let low_xmsr_margin_v = abs(@n.xheld.xmsr.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmsr.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmsr_margin_v)
 let low_xmt1a_margin_v = abs(@n.xheld.xmt1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt1a.nsg13_hv_nmos[vdss])
 let low_least_margin_v = min(low_least_margin_v, low_xmt1a_margin_v)
 let low_xmt1b_margin_v = abs(@n.xheld.xmt1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt1b.nsg13_hv_nmos[vdss])
 let low_least_margin_v = min(low_least_margin_v, low_xmt1b_margin_v)
+let low_xmt1c_margin_v = abs(@n.xheld.xmt1c.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt1c.nsg13_hv_nmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xmt1c_margin_v)
 let low_xmi1a_margin_v = abs(@n.xheld.xmi1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi1a.nsg13_hv_nmos[vdss])
 let low_least_margin_v = min(low_least_margin_v, low_xmi1a_margin_v)
 let low_xmi1b_margin_v = abs(@n.xheld.xmi1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi1b.nsg13_hv_nmos[vdss])
 let low_least_margin_v = min(low_least_margin_v, low_xmi1b_margin_v)
-let low_xmp1a_margin_v = abs(@n.xheld.xmp1a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmp1a.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmp1a_margin_v)
-let low_xmp1b_margin_v = abs(@n.xheld.xmp1b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmp1b.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmp1b_margin_v)
-let low_xmc1a_margin_v = abs(@n.xheld.xmc1a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmc1a.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmc1a_margin_v)
-let low_xmc1b_margin_v = abs(@n.xheld.xmc1b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmc1b.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmc1b_margin_v)
-let low_xmm1a_margin_v = abs(@n.xheld.xmm1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmm1a.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmm1a_margin_v)
-let low_xmm1b_margin_v = abs(@n.xheld.xmm1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmm1b.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmm1b_margin_v)
-let low_xmo1_margin_v = abs(@n.xheld.xmo1.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmo1.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmo1_margin_v)
-let low_xms1_margin_v = abs(@n.xheld.xms1.nsg13_hv_pmos[vds]) - abs(@n.xheld.xms1.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xms1_margin_v)
+let low_xml1a_margin_v = abs(@n.xheld.xml1a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml1a.nsg13_hv_pmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xml1a_margin_v)
+let low_xml1b_margin_v = abs(@n.xheld.xml1b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml1b.nsg13_hv_pmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xml1b_margin_v)
+let low_xmo1a_margin_v = abs(@n.xheld.xmo1a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo1a.nsg13_hv_pmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xmo1a_margin_v)
+let low_xmo1b_margin_v = abs(@n.xheld.xmo1b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo1b.nsg13_hv_pmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xmo1b_margin_v)
+let low_xms1a_margin_v = abs(@n.xheld.xms1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms1a.nsg13_hv_nmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xms1a_margin_v)
+let low_xms1b_margin_v = abs(@n.xheld.xms1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms1b.nsg13_hv_nmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xms1b_margin_v)
+let low_xms1c_margin_v = abs(@n.xheld.xms1c.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms1c.nsg13_hv_nmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xms1c_margin_v)
 let low_xmt2a_margin_v = abs(@n.xheld.xmt2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt2a.nsg13_hv_nmos[vdss])
 let low_least_margin_v = min(low_least_margin_v, low_xmt2a_margin_v)
 let low_xmt2b_margin_v = abs(@n.xheld.xmt2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt2b.nsg13_hv_nmos[vdss])
@@ -225,27 +180,27 @@ let low_xmi2a_margin_v = abs(@n.xheld.xmi2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.x
 let low_least_margin_v = min(low_least_margin_v, low_xmi2a_margin_v)
 let low_xmi2b_margin_v = abs(@n.xheld.xmi2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi2b.nsg13_hv_nmos[vdss])
 let low_least_margin_v = min(low_least_margin_v, low_xmi2b_margin_v)
-let low_xmp2a_margin_v = abs(@n.xheld.xmp2a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmp2a.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmp2a_margin_v)
-let low_xmp2b_margin_v = abs(@n.xheld.xmp2b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmp2b.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmp2b_margin_v)
-let low_xmc2a_margin_v = abs(@n.xheld.xmc2a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmc2a.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmc2a_margin_v)
-let low_xmc2b_margin_v = abs(@n.xheld.xmc2b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmc2b.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmc2b_margin_v)
-let low_xmm2a_margin_v = abs(@n.xheld.xmm2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmm2a.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmm2a_margin_v)
-let low_xmm2b_margin_v = abs(@n.xheld.xmm2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmm2b.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmm2b_margin_v)
-let low_xmo2_margin_v = abs(@n.xheld.xmo2.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmo2.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmo2_margin_v)
-let low_xms2_margin_v = abs(@n.xheld.xms2.nsg13_hv_pmos[vds]) - abs(@n.xheld.xms2.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xms2_margin_v)
-print low_xmb1_margin_v low_xmb2_margin_v low_xmb3_margin_v low_xmpd_margin_v low_xmps_margin_v low_xmtra_margin_v low_xmira_margin_v low_xmirb_margin_v low_xmpra_margin_v low_xmprb_margin_v
-print low_xmcra_margin_v low_xmcrb_margin_v low_xmmra_margin_v low_xmmrb_margin_v low_xmor_margin_v low_xmsr_margin_v low_xmt1a_margin_v low_xmt1b_margin_v low_xmi1a_margin_v low_xmi1b_margin_v
-print low_xmp1a_margin_v low_xmp1b_margin_v low_xmc1a_margin_v low_xmc1b_margin_v low_xmm1a_margin_v low_xmm1b_margin_v low_xmo1_margin_v low_xms1_margin_v low_xmt2a_margin_v low_xmt2b_margin_v
-print low_xmi2a_margin_v low_xmi2b_margin_v low_xmp2a_margin_v low_xmp2b_margin_v low_xmc2a_margin_v low_xmc2b_margin_v low_xmm2a_margin_v low_xmm2b_margin_v low_xmo2_margin_v low_xms2_margin_v
+let low_xml2a_margin_v = abs(@n.xheld.xml2a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml2a.nsg13_hv_pmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xml2a_margin_v)
+let low_xml2b_margin_v = abs(@n.xheld.xml2b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml2b.nsg13_hv_pmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xml2b_margin_v)
+let low_xmo2a_margin_v = abs(@n.xheld.xmo2a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo2a.nsg13_hv_pmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xmo2a_margin_v)
+let low_xmo2b_margin_v = abs(@n.xheld.xmo2b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo2b.nsg13_hv_pmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xmo2b_margin_v)
+let low_xmo2c_margin_v = abs(@n.xheld.xmo2c.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo2c.nsg13_hv_pmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xmo2c_margin_v)
+let low_xms2a_margin_v = abs(@n.xheld.xms2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms2a.nsg13_hv_nmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xms2a_margin_v)
+let low_xms2b_margin_v = abs(@n.xheld.xms2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms2b.nsg13_hv_nmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xms2b_margin_v)
+let low_xms2c_margin_v = abs(@n.xheld.xms2c.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms2c.nsg13_hv_nmos[vdss])
+let low_least_margin_v = min(low_least_margin_v, low_xms2c_margin_v)
+print low_xmb1_margin_v low_xmb2_margin_v low_xmb3_margin_v low_xmt1a_margin_v low_xmt1b_margin_v low_xmt1c_margin_v low_xmi1a_margin_v low_xmi1b_margin_v low_xml1a_margin_v low_xml1b_margin_v
+print low_xmo1a_margin_v low_xmo1b_margin_v low_xms1a_margin_v low_xms1b_margin_v low_xms1c_margin_v low_xmt2a_margin_v low_xmt2b_margin_v low_xmi2a_margin_v low_xmi2b_margin_v low_xml2a_margin_v
+print low_xml2b_margin_v low_xmo2a_margin_v low_xmo2b_margin_v low_xmo2c_margin_v low_xms2a_margin_v low_xms2b_margin_v low_xms2c_margin_v
 print low_vsh_v low_least_margin_v
+
 let current = (2.2 - $vsh_rest)/$slope
 set first_current = $&current
 alter iheld dc = $&current
@@ -262,56 +217,30 @@ let high_xmb2_margin_v = abs(@n.xheld.xmb2.nsg13_hv_pmos[vds]) - abs(@n.xheld.xm
 let high_least_margin_v = min(high_least_margin_v, high_xmb2_margin_v)
 let high_xmb3_margin_v = abs(@n.xheld.xmb3.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmb3.nsg13_hv_nmos[vdss])
 let high_least_margin_v = min(high_least_margin_v, high_xmb3_margin_v)
-let high_xmpd_margin_v = abs(@n.xheld.xmpd.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmpd.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmpd_margin_v)
-let high_xmps_margin_v = abs(@n.xheld.xmps.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmps.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmps_margin_v)
-let high_xmtra_margin_v = abs(@n.xheld.xmtra.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmtra.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmtra_margin_v)
-let high_xmira_margin_v = abs(@n.xheld.xmira.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmira.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmira_margin_v)
-let high_xmirb_margin_v = abs(@n.xheld.xmirb.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmirb.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmirb_margin_v)
-let high_xmpra_margin_v = abs(@n.xheld.xmpra.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmpra.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmpra_margin_v)
-let high_xmprb_margin_v = abs(@n.xheld.xmprb.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmprb.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmprb_margin_v)
-let high_xmcra_margin_v = abs(@n.xheld.xmcra.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmcra.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmcra_margin_v)
-let high_xmcrb_margin_v = abs(@n.xheld.xmcrb.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmcrb.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmcrb_margin_v)
-let high_xmmra_margin_v = abs(@n.xheld.xmmra.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmmra.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmmra_margin_v)
-let high_xmmrb_margin_v = abs(@n.xheld.xmmrb.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmmrb.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmmrb_margin_v)
-let high_xmor_margin_v = abs(@n.xheld.xmor.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmor.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmor_margin_v)
-let high_xmsr_margin_v = abs(@n.xheld.xmsr.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmsr.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmsr_margin_v)
 let high_xmt1a_margin_v = abs(@n.xheld.xmt1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt1a.nsg13_hv_nmos[vdss])
 let high_least_margin_v = min(high_least_margin_v, high_xmt1a_margin_v)
 let high_xmt1b_margin_v = abs(@n.xheld.xmt1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt1b.nsg13_hv_nmos[vdss])
 let high_least_margin_v = min(high_least_margin_v, high_xmt1b_margin_v)
+let high_xmt1c_margin_v = abs(@n.xheld.xmt1c.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt1c.nsg13_hv_nmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xmt1c_margin_v)
 let high_xmi1a_margin_v = abs(@n.xheld.xmi1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi1a.nsg13_hv_nmos[vdss])
 let high_least_margin_v = min(high_least_margin_v, high_xmi1a_margin_v)
 let high_xmi1b_margin_v = abs(@n.xheld.xmi1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi1b.nsg13_hv_nmos[vdss])
 let high_least_margin_v = min(high_least_margin_v, high_xmi1b_margin_v)
-let high_xmp1a_margin_v = abs(@n.xheld.xmp1a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmp1a.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmp1a_margin_v)
-let high_xmp1b_margin_v = abs(@n.xheld.xmp1b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmp1b.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmp1b_margin_v)
-let high_xmc1a_margin_v = abs(@n.xheld.xmc1a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmc1a.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmc1a_margin_v)
-let high_xmc1b_margin_v = abs(@n.xheld.xmc1b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmc1b.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmc1b_margin_v)
-let high_xmm1a_margin_v = abs(@n.xheld.xmm1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmm1a.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmm1a_margin_v)
-let high_xmm1b_margin_v = abs(@n.xheld.xmm1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmm1b.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmm1b_margin_v)
-let high_xmo1_margin_v = abs(@n.xheld.xmo1.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmo1.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmo1_margin_v)
-let high_xms1_margin_v = abs(@n.xheld.xms1.nsg13_hv_pmos[vds]) - abs(@n.xheld.xms1.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xms1_margin_v)
+let high_xml1a_margin_v = abs(@n.xheld.xml1a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml1a.nsg13_hv_pmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xml1a_margin_v)
+let high_xml1b_margin_v = abs(@n.xheld.xml1b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml1b.nsg13_hv_pmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xml1b_margin_v)
+let high_xmo1a_margin_v = abs(@n.xheld.xmo1a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo1a.nsg13_hv_pmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xmo1a_margin_v)
+let high_xmo1b_margin_v = abs(@n.xheld.xmo1b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo1b.nsg13_hv_pmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xmo1b_margin_v)
+let high_xms1a_margin_v = abs(@n.xheld.xms1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms1a.nsg13_hv_nmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xms1a_margin_v)
+let high_xms1b_margin_v = abs(@n.xheld.xms1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms1b.nsg13_hv_nmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xms1b_margin_v)
+let high_xms1c_margin_v = abs(@n.xheld.xms1c.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms1c.nsg13_hv_nmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xms1c_margin_v)
 let high_xmt2a_margin_v = abs(@n.xheld.xmt2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt2a.nsg13_hv_nmos[vdss])
 let high_least_margin_v = min(high_least_margin_v, high_xmt2a_margin_v)
 let high_xmt2b_margin_v = abs(@n.xheld.xmt2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt2b.nsg13_hv_nmos[vdss])
@@ -320,26 +249,25 @@ let high_xmi2a_margin_v = abs(@n.xheld.xmi2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.
 let high_least_margin_v = min(high_least_margin_v, high_xmi2a_margin_v)
 let high_xmi2b_margin_v = abs(@n.xheld.xmi2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi2b.nsg13_hv_nmos[vdss])
 let high_least_margin_v = min(high_least_margin_v, high_xmi2b_margin_v)
-let high_xmp2a_margin_v = abs(@n.xheld.xmp2a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmp2a.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmp2a_margin_v)
-let high_xmp2b_margin_v = abs(@n.xheld.xmp2b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmp2b.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmp2b_margin_v)
-let high_xmc2a_margin_v = abs(@n.xheld.xmc2a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmc2a.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmc2a_margin_v)
-let high_xmc2b_margin_v = abs(@n.xheld.xmc2b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmc2b.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmc2b_margin_v)
-let high_xmm2a_margin_v = abs(@n.xheld.xmm2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmm2a.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmm2a_margin_v)
-let high_xmm2b_margin_v = abs(@n.xheld.xmm2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmm2b.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmm2b_margin_v)
-let high_xmo2_margin_v = abs(@n.xheld.xmo2.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmo2.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmo2_margin_v)
-let high_xms2_margin_v = abs(@n.xheld.xms2.nsg13_hv_pmos[vds]) - abs(@n.xheld.xms2.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xms2_margin_v)
-print high_xmb1_margin_v high_xmb2_margin_v high_xmb3_margin_v high_xmpd_margin_v high_xmps_margin_v high_xmtra_margin_v high_xmira_margin_v high_xmirb_margin_v high_xmpra_margin_v high_xmprb_margin_v
-print high_xmcra_margin_v high_xmcrb_margin_v high_xmmra_margin_v high_xmmrb_margin_v high_xmor_margin_v high_xmsr_margin_v high_xmt1a_margin_v high_xmt1b_margin_v high_xmi1a_margin_v high_xmi1b_margin_v
-print high_xmp1a_margin_v high_xmp1b_margin_v high_xmc1a_margin_v high_xmc1b_margin_v high_xmm1a_margin_v high_xmm1b_margin_v high_xmo1_margin_v high_xms1_margin_v high_xmt2a_margin_v high_xmt2b_margin_v
-print high_xmi2a_margin_v high_xmi2b_margin_v high_xmp2a_margin_v high_xmp2b_margin_v high_xmc2a_margin_v high_xmc2b_margin_v high_xmm2a_margin_v high_xmm2b_margin_v high_xmo2_margin_v high_xms2_margin_v
+let high_xml2a_margin_v = abs(@n.xheld.xml2a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml2a.nsg13_hv_pmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xml2a_margin_v)
+let high_xml2b_margin_v = abs(@n.xheld.xml2b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml2b.nsg13_hv_pmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xml2b_margin_v)
+let high_xmo2a_margin_v = abs(@n.xheld.xmo2a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo2a.nsg13_hv_pmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xmo2a_margin_v)
+let high_xmo2b_margin_v = abs(@n.xheld.xmo2b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo2b.nsg13_hv_pmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xmo2b_margin_v)
+let high_xmo2c_margin_v = abs(@n.xheld.xmo2c.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo2c.nsg13_hv_pmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xmo2c_margin_v)
+let high_xms2a_margin_v = abs(@n.xheld.xms2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms2a.nsg13_hv_nmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xms2a_margin_v)
+let high_xms2b_margin_v = abs(@n.xheld.xms2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms2b.nsg13_hv_nmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xms2b_margin_v)
+let high_xms2c_margin_v = abs(@n.xheld.xms2c.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms2c.nsg13_hv_nmos[vdss])
+let high_least_margin_v = min(high_least_margin_v, high_xms2c_margin_v)
+print high_xmb1_margin_v high_xmb2_margin_v high_xmb3_margin_v high_xmt1a_margin_v high_xmt1b_margin_v high_xmt1c_margin_v high_xmi1a_margin_v high_xmi1b_margin_v high_xml1a_margin_v high_xml1b_margin_v
+print high_xmo1a_margin_v high_xmo1b_margin_v high_xms1a_margin_v high_xms1b_margin_v high_xms1c_margin_v high_xmt2a_margin_v high_xmt2b_margin_v high_xmi2a_margin_v high_xmi2b_margin_v high_xml2a_margin_v
+print high_xml2b_margin_v high_xmo2a_margin_v high_xmo2b_margin_v high_xmo2c_margin_v high_xms2a_margin_v high_xms2b_margin_v high_xms2c_margin_v
 print high_vsh_v high_least_margin_v
 .endc
 .end

@@ -128,66 +128,94 @@ The release figure is the larger of its two temperatures.
      - 0.01462
 
 The release bench also ran at the four locked corners, where the start-up device carries at most
-3.2e-6 uA. The headroom bench gave no figure at any corner: it names the folded-cascode shaper's
-devices (xmp1a and the rest), which the channel's first shaper does not have, so ngspice stops on
-"no such device or model name" (at slow_cold its first operating point failed in every stepping
-mode, and the run was stopped after 14 minutes). It was written while the folded-cascode shaper was in the channel
-and was not changed when the first shaper came back. Its figures from an earlier run on the first
-shaper, kept below for the failures they show, are therefore not of this tree.
+3.2e-6 uA.
+
+The headroom bench gives the least saturation margin (vds less vdss) of each stage of the channel's
+shaper at rest, stage 1's input error (vref_in less pz), the event threshold at trim code 8 against
+the baseline, and the least margin of a second shaper held by a DC current into pz at vsh 0.33 V and
+at 2.2 V. In the crossings run above it still named the folded-cascode shaper's devices and gave no
+figure (see the design failures). With the channel's shaper's device lists and the shunt of 1e14 Ohm
+it was run again at the eight corners, with the same command:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner (earlier run)
+   * - Corner
      - Stage 1 least margin (V)
      - Stage 2 least margin (V)
      - Stage 1 input error (mV)
      - Threshold above baseline (mV)
+     - Held at 0.33 V, least margin (V)
+     - Held at 2.2 V, least margin (V)
    * - slow_cold
-     - 0.289
-     - 0.229
-     - 0.09
-     - 6.68
+     - no operating point
+     - 
+     - 
+     - 
+     - 
+     - 
    * - fast_hot_low_supply
-     - -0.112
-     - 0.266
-     - 16.26
-     - -74.61
+     - -0.115
+     - 0.270
+     - 17.09
+     - -68.62
+     - -0.129
+     - -0.078
    * - slow_mos_fast_passives
-     - 0.241
+     - 0.239
      - 0.211
      - 0.11
-     - 14.08
+     - 23.72
+     - 0.128
+     - 0.267
    * - fast_mos_slow_passives
-     - -0.031
+     - -0.034
      - 0.206
-     - 1.34
-     - -4.89
+     - 1.43
+     - 4.81
+     - -0.064
+     - 0.047
    * - tt
-     - 0.131
+     - 0.129
      - 0.207
      - 0.19
-     - 7.51
+     - 17.35
+     - 0.109
+     - 0.157
+   * - ss_cold
+     - 0.327
+     - 0.245
+     - 0.08
+     - 8.82
+     - 0.148
+     - 0.352
    * - ss_hot
-     - -0.008
-     - 0.202
-     - 1.67
-     - -8.83
+     - transient fallback
+     - 
+     - 
+     - 
+     - 
+     - 
    * - ff_hot
-     - -0.124
-     - 0.271
-     - 22.30
-     - -95.17
+     - -0.128
+     - 0.278
+     - 23.51
+     - -91.12
+     - -0.157
+     - -0.077
 
-In that run the headroom bench found no operating point at ss_cold.
+At slow_cold the operating point failed in every stepping mode, and at ss_hot one operating point came
+from the transient fallback (the figures then read -456 mV of input error), so neither corner has a
+figure. The held shaper's least margin is negative at the fast, hot corners at both levels, and at
+fast MOS with slow passives at 0.33 V.
 
 Failures
 --------
 
 Shaper stage 1 at the fast, hot corners
-   In the earlier run stage 1's input pair left saturation (least margin -0.112 V at fast_hot_low_supply and
-   -0.124 V at ff_hot), its loop gain at 10 Hz falls to 39 at fast_hot_low_supply against 709 to
-   2435 at the other crossings, and pz stands 16 to 22 mV off vref_in. The baseline then lies above
+   Stage 1's input pair leaves saturation (least margin -0.115 V at fast_hot_low_supply and
+   -0.128 V at ff_hot), and pz stands 17 to 24 mV off vref_in. In an earlier run its loop gain at
+   10 Hz fell to 39 at fast_hot_low_supply against 709 to 2435 at the other crossings. The baseline then lies above
    the trim's reach: even at code 15 disc stays high, so the kick bench has no figure at
    fast_hot_low_supply. This is the hot fault of the first shaper that the pending list carries.
 

@@ -486,5 +486,7 @@ Headroom bench on the wrong shaper
    shaper, by device name, because it was written while that shaper was in the channel. When the
    first shaper came back into the channel the bench was not changed, so in the crossings run of
    bf40db3 ngspice stopped on "no such device or model name" at every corner but slow_cold, where the
-   operating point failed first, and the bench gave no figure. Found in that run, outside CI. Not mended: the bench needs the first shaper's device list,
-   or the folded-cascode shaper in the channel.
+   operating point failed first, and the bench gave no figure. Found in that run, outside CI. Fix:
+   the bench lists the channel's shaper's devices and takes the shunt of 1e14 Ohm. Run again at the
+   eight corners, it gave figures at six; at slow_cold the operating point failed and at ss_hot one
+   came from the transient fallback (the crossings page).
