@@ -93,7 +93,7 @@ Every bench feeds each supply through its own 2 Ohm pad and returns vss through 
 Results
 -------
 
-The figures come from ``signoff run signoff/channel.toml`` in the CI run of commit bf40db3 on a
+The figures come from ``signoff run signoff/channel.toml`` in the CI run of commit 29bfea5 on a
 clean clone, with the first shaper in the channel. Transistor figures are from the schematics of
 every block but the charge amplifier, which is extracted from its layout. Gain and ENC are per charge
 at the input, from a current pulse of known area out of the input. The model rows come from the model

@@ -56,7 +56,7 @@ because ngspice's devices are silent in a transient.
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml` in the CI run of commit bf40db3 on a clean clone,
+The figures below come from `signoff run signoff/channel.toml` in the CI run of commit 29bfea5 on a clean clone,
 with the charge amplifier extracted from its layout and every other block on its schematic (estimated wire
 loads and junction areas). The shaper is the first channel's. The corners are the locked ones: tt (3.3 V,
 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Gain and ENC are per charge at
@@ -101,11 +101,12 @@ at ss_cold finds no operating point, so signoff counts it as not caught; stage 2
 is not counted because the gain row already misses at three corners with the first shaper. Both stand in
 signoff/pending.
 
-The CI run of commit bf40db3 on a clean clone (`.ci/run` with an empty HOME) took 23.7 minutes on 8 cores:
-18.8 for the channel rows, 4.0 for the planted faults, and the rest for the build, the charge amplifier's
+The CI run of commit 29bfea5 on a clean clone (`.ci/run` with an empty HOME) took 28.3 minutes on 8 cores:
+22.8 for the channel rows, 4.5 for the planted faults, and the rest for the build, the charge amplifier's
 configuration and the tests. The channel configuration ended SIGNOFF OPEN, with every unmet row and both
-uncounted faults in signoff/pending, and the 24 tests passed. Commits after it change documents and the
-pending list's own rows only.
+uncounted faults in signoff/pending, and the 24 tests passed. The clean-clone runs of bc2bbd2, bf40db3 and
+87a8554 before it, with the same figures, took 22.6, 23.7 and 24.4 minutes, so the time varies by a few
+minutes from run to run and lies close to the 30 aimed at. Commits after it change documents only.
 
 Known limitations of this version:
 
