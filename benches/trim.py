@@ -85,8 +85,8 @@ vdone read_done 0 0
 * The logic drives 0 on every output at the operating point, so hold and aout float until the
 * reset reaches the peak detector. A 100 MOhm switch holds each to ground for the operating point
 * only and opens at 0.2 us, long before the search. With 1 TOhm of leakage instead, the operating
-* point failed at ss_hot and ff_hot. A shunt on every node (rshunt) would also load the drawn
-* input device's 60 gate nodes.
+* point failed at ss_hot and ff_hot. A 1 TOhm shunt on every node would also load the drawn input
+* device's 60 gate nodes; the calibration and search decks' shunt (shunt.inc) is 100 times weaker.
 .model start_switch sw(vt=0.5 vh=0.1 ron=1e8 roff=1e16)
 vstart_hold hold_start 0 pwl 0 1 0.2u 1 0.21u 0
 shold xchan.hold 0 hold_start 0 start_switch
