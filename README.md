@@ -106,7 +106,8 @@ The CI run of commit 29bfea5 on a clean clone (`.ci/run` with an empty HOME) too
 configuration and the tests. The channel configuration ended SIGNOFF OPEN, with every unmet row and both
 uncounted faults in signoff/pending, and the 24 tests passed. The clean-clone runs of bc2bbd2, bf40db3 and
 87a8554 before it, with the same figures, took 22.6, 23.7 and 24.4 minutes, so the time varies by a few
-minutes from run to run and lies close to the 30 aimed at. Commits after it change documents only.
+minutes from run to run and lies close to the 30 aimed at. Commits after it change documents and one
+comment line in the trim bench's deck text.
 
 Known limitations of this version:
 
