@@ -329,5 +329,9 @@ Limits of this version
 * The peaking time is 2.42 us at tt against the 2.0 us aimed at.
 * The held amplitude lies 6 to 65 mV from the shaped peak, against the 3 mV aimed at.
 * The trim covers 0.70 to 1.23 nA of strip leakage at tt and none at ff_hot.
+* After the supplies rise, the channel needs about 0.35 ms at ss_cold and 0.23 ms at ff_hot with no
+  strip leakage to reach its running state: the bias filters charge for about 150 us, and then the
+  charge amplifier's output sits at vdd until its reset device discharges it (make power-up,
+  schematic with the extracted charge amplifier).
 * Only the charge amplifier is drawn. Every other block is simulated from its schematic with
   estimated wire loads.

@@ -305,6 +305,21 @@ Folded-cascode shaper's operating point in the channel
    but not in the bench, and it is the shunt that lifted the baseline before. Not fixed after three
    recorded attempts: the shaper stays its own cell.
 
+   Fourth attempt, the operating point alone on the pulse deck with this shaper in the channel at
+   ss_cold and ff_hot (hand decks from the signoff netlist, default solver, pivtol 1e-20, shunt
+   1e14 Ohm). Plain Newton, both gmin steppings and source stepping failed at both corners, and so
+   they did with itl1 at 1000, 100 gmin or source steps, gminfactor 1.5 to 4, pivrel 1e-2,
+   noopiter, ngspice's transient operating point with a supply ramp, and no strip leakage. At
+   ss_cold it converged with the discriminator and trim DAC removed, with the level shifters
+   replaced by sources, at 27 C, with the bandgap's pnpMPA replaced by a generic pnp or by npn13G2
+   diodes, or with irb taken out of a copy of the pnpMPA model. At ff_hot it converged with the
+   discriminator and trim DAC removed or with the bias cell replaced by ideal sources, but not
+   without irb or with npn13G2 diodes. Nodesets on every node from a converged ss_cold solution
+   converged at once, while nodesets on the shaper's, bias cell's, charge amplifier's, logic's or
+   discriminator's nodes alone did not. No single part is therefore the cause: Newton's path from
+   zero is lost in the whole circuit, and a small change anywhere decides it. Not fixed: the shaper
+   stays its own cell.
+
 Threshold on the input charge
    With the trim bench's thresholds found by bisection on a strip current pulse, the charge at the
    input, 16 of the 18 samples that finished at tt lie within 0.12 fC of 1 fC and samples 6 and 11
@@ -480,6 +495,18 @@ Operating point without nodesets (R32)
    a hundred times higher. The channel, trim and leakage benches dropped their nodesets with it,
    and the nodeset file is gone. The trim bench's threshold decks have no shunt and run at tt
    only, where 17 of 20 samples found their operating points without either.
+
+   Power-up with no strip leakage (make power-up, on the tree after bc55fb5). The supplies rise
+   from 0 V over 20 us as sources, from the trivial operating point with every supply at 0 V. A
+   first version with uic and ngspice's ramptime stopped at its first time point (timestep too
+   small, in the bandgap's pnpMPA at ff_hot and at node vdd at ss_cold). At ss_cold and ff_hot the
+   channel reached its running state and stayed there. The bias core started at about 9 us,
+   vref_in stayed near 0.5 V until the bias filters had charged (about 150 us), and then the
+   charge amplifier's output sat at vdd, with no leakage to discharge it through the reset device,
+   until vsh fell below 1 V for the last time at 343 us (ss_cold) and 230 us (ff_hot). At 2 ms vsh
+   was 345.2 and 490.0 mV and moved by less than 0.002 mV in 100 us. At ff_hot that is 5 mV from
+   the no-leakage operating point that Newton found (vsh 0.485 V, out 3.059 V). The railed state
+   is therefore the start, not a second stable state.
 
 Headroom bench on the wrong shaper
    The headroom bench tabulates the saturation margin of every device of the folded-cascode

@@ -219,8 +219,9 @@ test that is not built yet; such items stand in the pending list.
        at 2.43 V at ss_hot was the end of ngspice's 10 us transient fallback, not a second
        stable state. With 1e14 Ohm on every node the channel, pulse, linearity and kick benches
        find the running state at every corner, and no CI bench uses nodesets.
-     - Operating points without nodesets at four corners (design failures). Pending: the
-       power-up transient and the no-leakage case at tt.
+     - Operating points without nodesets at four corners, and the power-up transient with no
+       leakage at ss_cold and ff_hot (make power-up), in the design failures. Pending: the
+       no-leakage operating point at tt.
    * - R33
      - Gain per test charge reads about 5 % under gain per input charge.
      - medium
