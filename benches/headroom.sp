@@ -48,74 +48,52 @@ cheldpz held_pz vss 3p
 .control
 op
 
+* The margin of each listed device, echoed by name, and the least of each group.
+set stage1_nmos = ( xmt1a xmt1b xmt1c xmi1a xmi1b xms1a xms1b xms1c )
+set stage1_pmos = ( xml1a xml1b xmo1a xmo1b )
+set stage2_nmos = ( xmt2a xmt2b xmi2a xmi2b xms2a xms2b xms2c )
+set stage2_pmos = ( xml2a xml2b xmo2a xmo2b xmo2c )
+set bias_nmos = ( xmb3 )
+set bias_pmos = ( xmb1 xmb2 )
+
+* channel's shaper at rest
 let stage1_least_margin_v = 10
-let xmt1a_margin_v = abs(@n.xchan.xshaper.xmt1a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmt1a.nsg13_hv_nmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmt1a_margin_v)
-let xmt1b_margin_v = abs(@n.xchan.xshaper.xmt1b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmt1b.nsg13_hv_nmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmt1b_margin_v)
-let xmt1c_margin_v = abs(@n.xchan.xshaper.xmt1c.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmt1c.nsg13_hv_nmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmt1c_margin_v)
-let xmi1a_margin_v = abs(@n.xchan.xshaper.xmi1a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmi1a.nsg13_hv_nmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmi1a_margin_v)
-let xmi1b_margin_v = abs(@n.xchan.xshaper.xmi1b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmi1b.nsg13_hv_nmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmi1b_margin_v)
-let xml1a_margin_v = abs(@n.xchan.xshaper.xml1a.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xml1a.nsg13_hv_pmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xml1a_margin_v)
-let xml1b_margin_v = abs(@n.xchan.xshaper.xml1b.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xml1b.nsg13_hv_pmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xml1b_margin_v)
-let xmo1a_margin_v = abs(@n.xchan.xshaper.xmo1a.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmo1a.nsg13_hv_pmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmo1a_margin_v)
-let xmo1b_margin_v = abs(@n.xchan.xshaper.xmo1b.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmo1b.nsg13_hv_pmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xmo1b_margin_v)
-let xms1a_margin_v = abs(@n.xchan.xshaper.xms1a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xms1a.nsg13_hv_nmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xms1a_margin_v)
-let xms1b_margin_v = abs(@n.xchan.xshaper.xms1b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xms1b.nsg13_hv_nmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xms1b_margin_v)
-let xms1c_margin_v = abs(@n.xchan.xshaper.xms1c.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xms1c.nsg13_hv_nmos[vdss])
-let stage1_least_margin_v = min(stage1_least_margin_v, xms1c_margin_v)
-print xmt1a_margin_v xmt1b_margin_v xmt1c_margin_v xmi1a_margin_v xmi1b_margin_v xml1a_margin_v xml1b_margin_v xmo1a_margin_v xmo1b_margin_v xms1a_margin_v
-print xms1b_margin_v xms1c_margin_v
-
+foreach device $stage1_nmos
+  let margin = abs(@n.xchan.xshaper.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.{$device}.nsg13_hv_nmos[vdss])
+  echo {$device}_margin_v = $&margin
+  let stage1_least_margin_v = min(stage1_least_margin_v, margin)
+end
+foreach device $stage1_pmos
+  let margin = abs(@n.xchan.xshaper.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.{$device}.nsg13_hv_pmos[vdss])
+  echo {$device}_margin_v = $&margin
+  let stage1_least_margin_v = min(stage1_least_margin_v, margin)
+end
 let stage2_least_margin_v = 10
-let xmt2a_margin_v = abs(@n.xchan.xshaper.xmt2a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmt2a.nsg13_hv_nmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmt2a_margin_v)
-let xmt2b_margin_v = abs(@n.xchan.xshaper.xmt2b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmt2b.nsg13_hv_nmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmt2b_margin_v)
-let xmi2a_margin_v = abs(@n.xchan.xshaper.xmi2a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmi2a.nsg13_hv_nmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmi2a_margin_v)
-let xmi2b_margin_v = abs(@n.xchan.xshaper.xmi2b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmi2b.nsg13_hv_nmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmi2b_margin_v)
-let xml2a_margin_v = abs(@n.xchan.xshaper.xml2a.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xml2a.nsg13_hv_pmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xml2a_margin_v)
-let xml2b_margin_v = abs(@n.xchan.xshaper.xml2b.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xml2b.nsg13_hv_pmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xml2b_margin_v)
-let xmo2a_margin_v = abs(@n.xchan.xshaper.xmo2a.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmo2a.nsg13_hv_pmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmo2a_margin_v)
-let xmo2b_margin_v = abs(@n.xchan.xshaper.xmo2b.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmo2b.nsg13_hv_pmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmo2b_margin_v)
-let xmo2c_margin_v = abs(@n.xchan.xshaper.xmo2c.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmo2c.nsg13_hv_pmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xmo2c_margin_v)
-let xms2a_margin_v = abs(@n.xchan.xshaper.xms2a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xms2a.nsg13_hv_nmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xms2a_margin_v)
-let xms2b_margin_v = abs(@n.xchan.xshaper.xms2b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xms2b.nsg13_hv_nmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xms2b_margin_v)
-let xms2c_margin_v = abs(@n.xchan.xshaper.xms2c.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xms2c.nsg13_hv_nmos[vdss])
-let stage2_least_margin_v = min(stage2_least_margin_v, xms2c_margin_v)
-print xmt2a_margin_v xmt2b_margin_v xmi2a_margin_v xmi2b_margin_v xml2a_margin_v xml2b_margin_v xmo2a_margin_v xmo2b_margin_v xmo2c_margin_v xms2a_margin_v
-print xms2b_margin_v xms2c_margin_v
-
+foreach device $stage2_nmos
+  let margin = abs(@n.xchan.xshaper.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.{$device}.nsg13_hv_nmos[vdss])
+  echo {$device}_margin_v = $&margin
+  let stage2_least_margin_v = min(stage2_least_margin_v, margin)
+end
+foreach device $stage2_pmos
+  let margin = abs(@n.xchan.xshaper.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.{$device}.nsg13_hv_pmos[vdss])
+  echo {$device}_margin_v = $&margin
+  let stage2_least_margin_v = min(stage2_least_margin_v, margin)
+end
 let bias_least_margin_v = 10
-let xmb1_margin_v = abs(@n.xchan.xshaper.xmb1.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmb1.nsg13_hv_pmos[vdss])
-let bias_least_margin_v = min(bias_least_margin_v, xmb1_margin_v)
-let xmb2_margin_v = abs(@n.xchan.xshaper.xmb2.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.xmb2.nsg13_hv_pmos[vdss])
-let bias_least_margin_v = min(bias_least_margin_v, xmb2_margin_v)
-let xmb3_margin_v = abs(@n.xchan.xshaper.xmb3.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmb3.nsg13_hv_nmos[vdss])
-let bias_least_margin_v = min(bias_least_margin_v, xmb3_margin_v)
-print xmb1_margin_v xmb2_margin_v xmb3_margin_v
+foreach device $bias_nmos
+  let margin = abs(@n.xchan.xshaper.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.{$device}.nsg13_hv_nmos[vdss])
+  echo {$device}_margin_v = $&margin
+  let bias_least_margin_v = min(bias_least_margin_v, margin)
+end
+foreach device $bias_pmos
+  let margin = abs(@n.xchan.xshaper.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xchan.xshaper.{$device}.nsg13_hv_pmos[vdss])
+  echo {$device}_margin_v = $&margin
+  let bias_least_margin_v = min(bias_least_margin_v, margin)
+end
 
 * input pairs (R30)
-let stage1_pair_margin_v = min(xmi1a_margin_v, xmi1b_margin_v)
-let stage2_pair_margin_v = min(xmi2a_margin_v, xmi2b_margin_v)
+let stage1_pair_margin_v = min(abs(@n.xchan.xshaper.xmi1a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmi1a.nsg13_hv_nmos[vdss]), abs(@n.xchan.xshaper.xmi1b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmi1b.nsg13_hv_nmos[vdss]))
+let stage2_pair_margin_v = min(abs(@n.xchan.xshaper.xmi2a.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmi2a.nsg13_hv_nmos[vdss]), abs(@n.xchan.xshaper.xmi2b.nsg13_hv_nmos[vds]) - abs(@n.xchan.xshaper.xmi2b.nsg13_hv_nmos[vdss]))
 let stage1_input_error_mv = (v(xchan.vref_in) - v(xchan.pz))*1e3
 let baseline_above_vbl_mv = (v(xchan.vsh) - v(xchan.vbl))*1e3
 let threshold_above_baseline_mv = (v(xchan.vthr) - v(xchan.vsh))*1e3
@@ -137,137 +115,34 @@ op
 let vsh_now = v(held_vsh)
 let slope = (vsh_now - $vsh_rest)/$first_current
 set slope = $&slope
-let current = $first_current + (0.33 - vsh_now)/$slope
-alter iheld dc = $&current
-op
-let low_vsh_v = v(held_vsh)
-let low_least_margin_v = 10
-let low_xmb1_margin_v = abs(@n.xheld.xmb1.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmb1.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmb1_margin_v)
-let low_xmb2_margin_v = abs(@n.xheld.xmb2.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmb2.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmb2_margin_v)
-let low_xmb3_margin_v = abs(@n.xheld.xmb3.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmb3.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmb3_margin_v)
-let low_xmt1a_margin_v = abs(@n.xheld.xmt1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt1a.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmt1a_margin_v)
-let low_xmt1b_margin_v = abs(@n.xheld.xmt1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt1b.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmt1b_margin_v)
-let low_xmt1c_margin_v = abs(@n.xheld.xmt1c.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt1c.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmt1c_margin_v)
-let low_xmi1a_margin_v = abs(@n.xheld.xmi1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi1a.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmi1a_margin_v)
-let low_xmi1b_margin_v = abs(@n.xheld.xmi1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi1b.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmi1b_margin_v)
-let low_xml1a_margin_v = abs(@n.xheld.xml1a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml1a.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xml1a_margin_v)
-let low_xml1b_margin_v = abs(@n.xheld.xml1b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml1b.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xml1b_margin_v)
-let low_xmo1a_margin_v = abs(@n.xheld.xmo1a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo1a.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmo1a_margin_v)
-let low_xmo1b_margin_v = abs(@n.xheld.xmo1b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo1b.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmo1b_margin_v)
-let low_xms1a_margin_v = abs(@n.xheld.xms1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms1a.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xms1a_margin_v)
-let low_xms1b_margin_v = abs(@n.xheld.xms1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms1b.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xms1b_margin_v)
-let low_xms1c_margin_v = abs(@n.xheld.xms1c.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms1c.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xms1c_margin_v)
-let low_xmt2a_margin_v = abs(@n.xheld.xmt2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt2a.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmt2a_margin_v)
-let low_xmt2b_margin_v = abs(@n.xheld.xmt2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt2b.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmt2b_margin_v)
-let low_xmi2a_margin_v = abs(@n.xheld.xmi2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi2a.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmi2a_margin_v)
-let low_xmi2b_margin_v = abs(@n.xheld.xmi2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi2b.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmi2b_margin_v)
-let low_xml2a_margin_v = abs(@n.xheld.xml2a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml2a.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xml2a_margin_v)
-let low_xml2b_margin_v = abs(@n.xheld.xml2b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml2b.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xml2b_margin_v)
-let low_xmo2a_margin_v = abs(@n.xheld.xmo2a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo2a.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmo2a_margin_v)
-let low_xmo2b_margin_v = abs(@n.xheld.xmo2b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo2b.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmo2b_margin_v)
-let low_xmo2c_margin_v = abs(@n.xheld.xmo2c.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo2c.nsg13_hv_pmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xmo2c_margin_v)
-let low_xms2a_margin_v = abs(@n.xheld.xms2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms2a.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xms2a_margin_v)
-let low_xms2b_margin_v = abs(@n.xheld.xms2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms2b.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xms2b_margin_v)
-let low_xms2c_margin_v = abs(@n.xheld.xms2c.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms2c.nsg13_hv_nmos[vdss])
-let low_least_margin_v = min(low_least_margin_v, low_xms2c_margin_v)
-print low_xmb1_margin_v low_xmb2_margin_v low_xmb3_margin_v low_xmt1a_margin_v low_xmt1b_margin_v low_xmt1c_margin_v low_xmi1a_margin_v low_xmi1b_margin_v low_xml1a_margin_v low_xml1b_margin_v
-print low_xmo1a_margin_v low_xmo1b_margin_v low_xms1a_margin_v low_xms1b_margin_v low_xms1c_margin_v low_xmt2a_margin_v low_xmt2b_margin_v low_xmi2a_margin_v low_xmi2b_margin_v low_xml2a_margin_v
-print low_xml2b_margin_v low_xmo2a_margin_v low_xmo2b_margin_v low_xmo2c_margin_v low_xms2a_margin_v low_xms2b_margin_v low_xms2c_margin_v
-print low_vsh_v low_least_margin_v
-
-let current = (2.2 - $vsh_rest)/$slope
-set first_current = $&current
-alter iheld dc = $&current
-op
-let vsh_now = v(held_vsh)
-let current = $first_current + (2.2 - vsh_now)/$slope
-alter iheld dc = $&current
-op
-let high_vsh_v = v(held_vsh)
-let high_least_margin_v = 10
-let high_xmb1_margin_v = abs(@n.xheld.xmb1.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmb1.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmb1_margin_v)
-let high_xmb2_margin_v = abs(@n.xheld.xmb2.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmb2.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmb2_margin_v)
-let high_xmb3_margin_v = abs(@n.xheld.xmb3.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmb3.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmb3_margin_v)
-let high_xmt1a_margin_v = abs(@n.xheld.xmt1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt1a.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmt1a_margin_v)
-let high_xmt1b_margin_v = abs(@n.xheld.xmt1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt1b.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmt1b_margin_v)
-let high_xmt1c_margin_v = abs(@n.xheld.xmt1c.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt1c.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmt1c_margin_v)
-let high_xmi1a_margin_v = abs(@n.xheld.xmi1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi1a.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmi1a_margin_v)
-let high_xmi1b_margin_v = abs(@n.xheld.xmi1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi1b.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmi1b_margin_v)
-let high_xml1a_margin_v = abs(@n.xheld.xml1a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml1a.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xml1a_margin_v)
-let high_xml1b_margin_v = abs(@n.xheld.xml1b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml1b.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xml1b_margin_v)
-let high_xmo1a_margin_v = abs(@n.xheld.xmo1a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo1a.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmo1a_margin_v)
-let high_xmo1b_margin_v = abs(@n.xheld.xmo1b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo1b.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmo1b_margin_v)
-let high_xms1a_margin_v = abs(@n.xheld.xms1a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms1a.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xms1a_margin_v)
-let high_xms1b_margin_v = abs(@n.xheld.xms1b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms1b.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xms1b_margin_v)
-let high_xms1c_margin_v = abs(@n.xheld.xms1c.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms1c.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xms1c_margin_v)
-let high_xmt2a_margin_v = abs(@n.xheld.xmt2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt2a.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmt2a_margin_v)
-let high_xmt2b_margin_v = abs(@n.xheld.xmt2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmt2b.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmt2b_margin_v)
-let high_xmi2a_margin_v = abs(@n.xheld.xmi2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi2a.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmi2a_margin_v)
-let high_xmi2b_margin_v = abs(@n.xheld.xmi2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xmi2b.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmi2b_margin_v)
-let high_xml2a_margin_v = abs(@n.xheld.xml2a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml2a.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xml2a_margin_v)
-let high_xml2b_margin_v = abs(@n.xheld.xml2b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xml2b.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xml2b_margin_v)
-let high_xmo2a_margin_v = abs(@n.xheld.xmo2a.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo2a.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmo2a_margin_v)
-let high_xmo2b_margin_v = abs(@n.xheld.xmo2b.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo2b.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmo2b_margin_v)
-let high_xmo2c_margin_v = abs(@n.xheld.xmo2c.nsg13_hv_pmos[vds]) - abs(@n.xheld.xmo2c.nsg13_hv_pmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xmo2c_margin_v)
-let high_xms2a_margin_v = abs(@n.xheld.xms2a.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms2a.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xms2a_margin_v)
-let high_xms2b_margin_v = abs(@n.xheld.xms2b.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms2b.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xms2b_margin_v)
-let high_xms2c_margin_v = abs(@n.xheld.xms2c.nsg13_hv_nmos[vds]) - abs(@n.xheld.xms2c.nsg13_hv_nmos[vdss])
-let high_least_margin_v = min(high_least_margin_v, high_xms2c_margin_v)
-print high_xmb1_margin_v high_xmb2_margin_v high_xmb3_margin_v high_xmt1a_margin_v high_xmt1b_margin_v high_xmt1c_margin_v high_xmi1a_margin_v high_xmi1b_margin_v high_xml1a_margin_v high_xml1b_margin_v
-print high_xmo1a_margin_v high_xmo1b_margin_v high_xms1a_margin_v high_xms1b_margin_v high_xms1c_margin_v high_xmt2a_margin_v high_xmt2b_margin_v high_xmi2a_margin_v high_xmi2b_margin_v high_xml2a_margin_v
-print high_xml2b_margin_v high_xmo2a_margin_v high_xmo2b_margin_v high_xmo2c_margin_v high_xms2a_margin_v high_xms2b_margin_v high_xms2c_margin_v
-print high_vsh_v high_least_margin_v
+foreach target 0.33 2.2
+  if $target < 1
+    set level = low
+  else
+    set level = high
+  end
+  let current = ($target - $vsh_rest)/$slope
+  set first_current = $&current
+  alter iheld dc = $&current
+  op
+  let vsh_now = v(held_vsh)
+  let current = $first_current + ($target - vsh_now)/$slope
+  alter iheld dc = $&current
+  op
+  let vsh_now = v(held_vsh)
+  echo {$level}_vsh_v = $&vsh_now
+  let least = 10
+  foreach device $stage1_nmos $stage2_nmos $bias_nmos
+    let margin = abs(@n.xheld.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xheld.{$device}.nsg13_hv_nmos[vdss])
+    echo {$level}_{$device}_margin_v = $&margin
+    let least = min(least, margin)
+  end
+  foreach device $stage1_pmos $stage2_pmos $bias_pmos
+    let margin = abs(@n.xheld.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xheld.{$device}.nsg13_hv_pmos[vdss])
+    echo {$level}_{$device}_margin_v = $&margin
+    let least = min(least, margin)
+  end
+  echo {$level}_least_margin_v = $&least
+end
 .endc
 .end

@@ -70,22 +70,65 @@ XMS6 kickbg nbias vss vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.25p ad=0.25p ps=2u
 * reference currents, sinks
 XMPR nref pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
 XMNR nref nref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
-XMIDISC iref_disc nref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
-XMIDAC iref_dac nref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
-XMOCSA ib_csa nref vss vss sg13_hv_nmos w=16u l=4u ng=4 as=8p ad=6p ps=26u pd=18u   ; 9.6 uA from the bandgap, so that M1's current follows neither vdd nor the MOS corner
+* The charge amplifier's current and its vref_in buffer's sinks follow ib_csa, so nref is
+* filtered below the shaper's band before the output mirrors.
+XRRF1 nref nreffilter1 vss rppd w=0.5u l=384.6u b=0   ; 2 MOhm in ten pieces
+XRRF2 nreffilter1 nreffilter2 vss rppd w=0.5u l=384.6u b=0
+XRRF3 nreffilter2 nreffilter3 vss rppd w=0.5u l=384.6u b=0
+XRRF4 nreffilter3 nreffilter4 vss rppd w=0.5u l=384.6u b=0
+XRRF5 nreffilter4 nreffilter5 vss rppd w=0.5u l=384.6u b=0
+XRRF6 nreffilter5 nreffilter6 vss rppd w=0.5u l=384.6u b=0
+XRRF7 nreffilter6 nreffilter7 vss rppd w=0.5u l=384.6u b=0
+XRRF8 nreffilter7 nreffilter8 vss rppd w=0.5u l=384.6u b=0
+XRRF9 nreffilter8 nreffilter9 vss rppd w=0.5u l=384.6u b=0
+XRRF10 nreffilter9 nrefquiet vss rppd w=0.5u l=384.6u b=0
+XCRF nrefquiet vss cap_cmim w=190u l=190u   ; 60 pF, corner 1.3 kHz
+XMIDISC iref_disc nrefquiet vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XMIDAC iref_dac nrefquiet vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XMOCSA ib_csa nrefquiet vss vss sg13_hv_nmos w=16u l=4u ng=4 as=8p ad=6p ps=26u pd=18u   ; 9.6 uA from the bandgap, so that M1's current follows neither vdd nor the MOS corner
 
 * vbl reference
 XMPV vblref pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
 XRV vblref vss vss rppd w=1u l=580u b=0                                     ; 0.35 V at the bandgap current
 
+* vbl reference filter
+* The shaper carries vbl to vsh one to one, so the bandgap's and this mirror's noise on vblref
+* is filtered below the shaper's band before the buffer.
+XRVF1 vblref vblfilter1 vss rppd w=0.5u l=384.6u b=0   ; 2 MOhm in ten pieces
+XRVF2 vblfilter1 vblfilter2 vss rppd w=0.5u l=384.6u b=0
+XRVF3 vblfilter2 vblfilter3 vss rppd w=0.5u l=384.6u b=0
+XRVF4 vblfilter3 vblfilter4 vss rppd w=0.5u l=384.6u b=0
+XRVF5 vblfilter4 vblfilter5 vss rppd w=0.5u l=384.6u b=0
+XRVF6 vblfilter5 vblfilter6 vss rppd w=0.5u l=384.6u b=0
+XRVF7 vblfilter6 vblfilter7 vss rppd w=0.5u l=384.6u b=0
+XRVF8 vblfilter7 vblfilter8 vss rppd w=0.5u l=384.6u b=0
+XRVF9 vblfilter8 vblfilter9 vss rppd w=0.5u l=384.6u b=0
+XRVF10 vblfilter9 vblquiet vss rppd w=0.5u l=384.6u b=0
+XCVF vblquiet vss cap_cmim w=190u l=190u   ; 60 pF, corner 1.3 kHz
+
+* vbl pull-up gate filter
+* The buffer's output impedance leaves the pull-up's current noise on vbl, so its gate is
+* filtered below the shaper's band.
+XRPF1 pbias pbiasfilter1 vss rppd w=0.5u l=384.6u b=0   ; 2 MOhm in ten pieces
+XRPF2 pbiasfilter1 pbiasfilter2 vss rppd w=0.5u l=384.6u b=0
+XRPF3 pbiasfilter2 pbiasfilter3 vss rppd w=0.5u l=384.6u b=0
+XRPF4 pbiasfilter3 pbiasfilter4 vss rppd w=0.5u l=384.6u b=0
+XRPF5 pbiasfilter4 pbiasfilter5 vss rppd w=0.5u l=384.6u b=0
+XRPF6 pbiasfilter5 pbiasfilter6 vss rppd w=0.5u l=384.6u b=0
+XRPF7 pbiasfilter6 pbiasfilter7 vss rppd w=0.5u l=384.6u b=0
+XRPF8 pbiasfilter7 pbiasfilter8 vss rppd w=0.5u l=384.6u b=0
+XRPF9 pbiasfilter8 pbiasfilter9 vss rppd w=0.5u l=384.6u b=0
+XRPF10 pbiasfilter9 pbiasquiet vss rppd w=0.5u l=384.6u b=0
+XCPF pbiasquiet vdd cap_cmim w=190u l=190u   ; 60 pF to vdd, corner 1.3 kHz
+
 * vbl buffer
 XMVT vbtail pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=4p ad=4p ps=17u pd=17u    ; 5 uA tail
 XMVP vbm vbl vbtail vdd sg13_hv_pmos w=20u l=2u ng=2 as=7.5p ad=5p ps=31u pd=21u
-XMVN vbo vblref vbtail vdd sg13_hv_pmos w=20u l=2u ng=2 as=7.5p ad=5p ps=31u pd=21u
+XMVN vbo vblquiet vbtail vdd sg13_hv_pmos w=20u l=2u ng=2 as=7.5p ad=5p ps=31u pd=21u
 XMVL1 vbm vbm vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMVL2 vbo vbm vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
 XMVS vbl vbo vss vss sg13_hv_nmos w=8u l=1u ng=2 as=3p ad=2p ps=14u pd=10u        ; sink stage, about 30 uA
-XMVU vbl pbias vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=10p ad=8p ps=45u pd=36u    ; 20 uA pull-up
+XMVU vbl pbiasquiet vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=10p ad=8p ps=45u pd=36u    ; 20 uA pull-up, its gate filtered as vblref
 XCVM vbl vbo cap_cmim w=25u l=25u                                                 ; Miller, 0.95 pF
 XCVL vbl vss cap_cmim w=30u l=30u                                                 ; 1.35 pF local decoupling
 

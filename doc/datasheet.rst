@@ -49,7 +49,7 @@ Pins
    * - gain3 to gain0
      - input
      - vddd
-     - Gain code, static. This version's shaper does not use it.
+     - Gain code, static, gain3 the most significant. A higher code lowers the gain.
    * - vdd_in
      - supply
      - 3.0 to 3.6 V
@@ -325,7 +325,6 @@ Limits of this version
 * ENC misses its limit at ss_hot and ff_hot, and the back end takes more than its 150 e there. ENC
   is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are
   silent in a transient.
-* The shaper has no gain trim, and the gain code pins do nothing.
 * The peaking time is 2.42 us at tt against the 2.0 us aimed at.
 * The held amplitude lies 6 to 65 mV from the shaped peak, against the 3 mV aimed at.
 * The trim covers 0.70 to 1.23 nA of strip leakage at tt and none at ff_hot.

@@ -276,6 +276,22 @@ Back end noise through vbl
    150 e. Stage 2's amplifier devices add about 79 e more. Not fixed: an RC below 1.6 kHz between
    the bias cell's vbl reference and its vbl buffer is the next step.
 
+Back end noise of the channel's shaper
+   In the CI run of 29bfea5 the back end gave 197.8, 233.0 and 317.1 e at tt, ss_hot and ff_hot
+   against 150 e, and the ENC missed 380 e at ss_hot and ff_hot (409.8 and 428.0 e). The noise
+   bench's largest back end terms were the shaper's bias diode and the bias cell's output device
+   that feeds it (XMB3, XMB2 and XMOSH, 100 e at ss_hot), whose gate line set every stage current
+   unfiltered, and stage 2's reference network (the R3 and R1 copies, 80 e at ss_hot) at the
+   signal network's impedance. Fixes, each run with the noise bench at tt, ss_hot and ff_hot: the
+   shaper's gate line behind a 2 MOhm, 72 pF filter (back end 177.1, 206.7 and 284.7 e); the
+   reference network at a third of R and three times C, which keeps its transfer and its 1 : 5
+   divider (149.0, 174.4 and 255.7 e); and in the bias cell 2 MOhm, 60 pF filters on vblref before
+   the vbl buffer, on the vbl pull-up's gate and on nref before the iref and ib_csa mirrors (145.4,
+   171.3 and 231.0 e, ENC 331.0, 377.9 and 368.8 e). The back end still misses 150 e at ss_hot and
+   ff_hot, where stage 2's network (R3 and R1), its input pair and the beta multiplier's master
+   diode lead. Stage 2's own network at a third of R would need stage 1's output stage to drive
+   three times the current, and was not tried.
+
 Folded-cascode shaper's operating point in the channel
    With the folded-cascode shaper in the channel the pulse bench found its operating point at tt
    with the bias cores' nodesets and the default solver (gain 19.93 mV/fC at code 8, peaking

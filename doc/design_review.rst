@@ -232,8 +232,11 @@ test that is not built yet; such items stand in the pending list.
      - The shaper and bias took 214 e of the ENC at ff_hot.
      - high
      - The noise post step puts every device in the front end or the back end, fails on a device
-       in neither, and prints both totals.
-     - Rows enc_front_end and enc_back_end, tests of the post step.
+       in neither, and prints both totals. The shaper's gate line and the bias cell's vblref, vbl
+       pull-up and nref lines are filtered below 1.6 kHz, and the shaper's reference network sits
+       at a third of its impedance.
+     - Rows enc, enc_front_end and enc_back_end, tests of the post step. Pending: the back end at
+       ss_hot and ff_hot (design failures).
    * - R35
      - The undershoot figure hid the tail's sign.
      - medium

@@ -86,8 +86,8 @@ Trim and calibration
 
 The gain code is chosen as in the benches: code 8 plus the nearest whole number of 2 % steps
 between the model's gain and 20 mV/fC, within 0 to 15, and the trimmed gain is the model's gain over
-1 + 0.02 (code - 8). This shaper has no gain trim yet, so the trimmed gain is what the designed
-trim would give.
+1 + 0.02 (code - 8). The shaper's trim moves the gain by 1.9 to 2.3 % a code between the codes
+that the pulse bench chose and code 8, so the 2 % step is an approximation near code 8.
 
 The threshold trim is a 4-bit successive-approximation search with 2.5 mV steps at vsh, code 8 at
 the middle. Each bit is kept when the majority of N samples of disc is high, and each sample sees

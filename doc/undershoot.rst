@@ -7,7 +7,7 @@ the command of ``make undershoot-mismatch`` with four runs at a time, on the tre
 benches and circuits), beside four leakage sweep runs on the machine's 8 cores. It took 9.8 minutes. The figures come from the
 schematics with the charge amplifier extracted from its layout. Undershoot is the signed share of the
 80 fC peak by which the tail falls below the baseline (the undershoot row, at most 1 %), and gain is
-per input charge at the calibrated code, which the first shaper ignores.
+per input charge at the calibrated code, which the shaper of that tree ignored (it had no gain trim).
 
 .. list-table::
    :header-rows: 1

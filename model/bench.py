@@ -242,8 +242,8 @@ def analyse():
     broken = [name for name, value in figures.items() if not np.isfinite(value)]
     if broken:
         sys.exit(f"the model gave no number for {', '.join(broken)}")
-    print(f"note: worst peak error at the {worst_event} event; gain code {code} is the designed trim, "
-          "which this shaper does not have yet")
+    print(f"note: worst peak error at the {worst_event} event; the model and the transistors are compared at gain "
+          f"code 8, and calibration would choose code {code}")
 
     record = {"corner": CORNER, "figures": figures, "events": events,
               "enc_model": {str(key): value for key, value in enc.items()},

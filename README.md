@@ -10,9 +10,10 @@ current bias the channel. 1.2 V logic runs the trim search and the peak detector
 
 The input pMOS takes its source from its own supply pin, vdd_in, which carries no switched current, and the
 strip's capacitance and the test pulser return to that supply on the board side of its pad. Ctest turns
-each mV between the pulser's return and vdd_in into 0.2 fC at the input. The pins of a 4-bit gain code are
-in place, but the channel's shaper does not use them yet. The folded-cascode shaper that does is a cell of
-its own (circuits/shaper_folded_cascode.spice), not yet in the channel.
+each mV between the pulser's return and vdd_in into 0.2 fC at the input. A 4-bit gain code moves pieces of
+the shaper's stage 2 C1 and C2 against each other, and the benches calibrate it on a known charge at the
+input. The folded-cascode shaper meant for the hot corners is a cell of its own
+(circuits/shaper_folded_cascode.spice), not yet in the channel.
 
 The dual cascode follows "Front-End ASIC for a Silicon Compton Telescope", Section II: a second cascode MD
 carries the full input current at about a third of the input width, so that the input pMOS's drain
@@ -40,7 +41,7 @@ cancellation.
 | test | input | 0 to vdd | test pulse through 200 fF; a falling step of 5 mV injects about 1 fC; the pulser returns to vdd_in on the board, as the strip does |
 | aout | output | 0.35 to 2.3 V | held amplitude while read is high |
 | trim3 to trim0, trim_mode | input | vddd | threshold code and search mode, from the logic |
-| gain3 to gain0 | input | vddd | static gain code through level shifters; not used by this version's shaper |
+| gain3 to gain0 | input | vddd | static gain code through level shifters, gain3 the most significant; a higher code lowers the gain |
 | write, read, reset | input | vddd | peak detector phases, from the logic |
 | disc, peak | output | vddd | discriminator and peak-found flags, to the logic |
 | vdd_in | supply | 3.0 to 3.6 V | input device and its replica only, its own pad |
@@ -116,7 +117,6 @@ Known limitations of this version:
   reach, so the search ends at code 15 at ss_hot and ff_hot. The folded-cascode shaper with a 4-bit gain trim
   is on main as its own cell (make shaper-folded), and in its own bench every gain code runs at tt, ss_hot and
   ff_hot, but with it in the channel the operating point ends in NaN at ss_cold.
-- The gain code pins have no effect on this shaper, so the calibration picks a code that changes nothing.
 - The benches find their operating points without nodesets through a shunt of 1e14 Ohm on every node
   (benches/shunt.inc), and the spice options lower the pivot threshold to 1e-20 S. Three of the trim bench's
   20 samples and the planted Mpz fault at ss_cold still find no operating point.
