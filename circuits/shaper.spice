@@ -27,10 +27,10 @@ XMT1b sh_tail1 sh_nbias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=4p ad=2p ps=18u p
 XMT1c sh_tail1 sh_nbias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=4p ad=2p ps=18u pd=9u
 XMI1a sh_mirror1 pz sh_tail1 vss sg13_hv_nmos w=60u l=10u ng=6 as=20p ad=15p ps=84u pd=63u ; 600 um2 for 0.5 mV offset sigma
 XMI1b sh_first1 vref_in sh_tail1 vss sg13_hv_nmos w=60u l=10u ng=6 as=20p ad=15p ps=84u pd=63u
-XML1a sh_mirror1 sh_mirror1 vdd vdd sg13_hv_pmos w=24u l=2u ng=3 as=12p ad=8p ps=40u pd=21u ; W/L 12 for a low Vsg, which leaves the input pair 0.53 V of margin at ff_hot
-XML1b sh_first1 sh_mirror1 vdd vdd sg13_hv_pmos w=24u l=2u ng=3 as=12p ad=8p ps=40u pd=21u
-XMO1a sh_v1 sh_first1 vdd vdd sg13_hv_pmos w=24u l=2u ng=3 as=12p ad=8p ps=40u pd=21u ; same current density as the load
-XMO1b sh_v1 sh_first1 vdd vdd sg13_hv_pmos w=24u l=2u ng=3 as=12p ad=8p ps=40u pd=21u
+XML1a sh_mirror1 sh_mirror1 vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=8p ad=4p ps=34u pd=17u ; W/L 8 for a low Vsg, which leaves the input pair 0.43 V of margin at ff_hot
+XML1b sh_first1 sh_mirror1 vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=8p ad=4p ps=34u pd=17u
+XMO1a sh_v1 sh_first1 vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=8p ad=4p ps=34u pd=17u ; same current density as the load
+XMO1b sh_v1 sh_first1 vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=8p ad=4p ps=34u pd=17u
 XMS1a sh_v1 sh_nbias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=4p ad=2p ps=18u pd=9u
 XMS1b sh_v1 sh_nbias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=4p ad=2p ps=18u pd=9u
 XMS1c sh_v1 sh_nbias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=4p ad=2p ps=18u pd=9u

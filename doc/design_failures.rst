@@ -89,6 +89,19 @@ Shaper stage 1 out of saturation hot, a resizing tried
    ss_cold. The resizing is not taken in, and the hot rows stay open. It is the third recorded attempt on
    them, after the two on Mc's headroom and the folded-cascode shaper.
 
+Shaper stage 1 out of saturation hot, loads widened
+   Fourth attempt on the hot rows. Stage 1's loads and output devices went from 8 by 4 um to 16 by
+   2 um (W/L 2 to 8) at the same currents, for a lower Vsg. In the headroom bench at ff_hot the
+   input pair's margins rose from -0.04 and -0.13 V to +0.45 and +0.43 V, the output devices' from
+   -0.10 to +0.20 V, stage 1's input error fell from 23.5 to 0.07 mV and the baseline from 187 to
+   69 mV above vbl. Other sizes lost an operating point at ss_cold: with 32 by 2 um the noise
+   bench's (transient fallback, vsh at 2.26 V), with 24 by 2 and 32 by 3 um the pulse bench's
+   (timestep too small in the bandgap's pnpMPA), while 16 by 2 and 32 by 4 um converged in both.
+   The resizing of the earlier note (longer inputs, loads twice as wide) had lost its operating
+   point in the same way at three corners. The size is therefore chosen among equals by where
+   ngspice converges, which a later change can undo (the operating point note of the folded-cascode
+   shaper).
+
 Charge amplifier sink noise
    The 540 uA sink at the cascode node was a 54:1 mirror of the bias current behind an RC filter,
    which put 54 times the bias cell's current noise on the drain of M1 (ENC 1455 e). Fix: the sink
