@@ -57,16 +57,17 @@ let bit2 = floor(code/4) - 2*bit3
 let bit1 = floor(code/2) - 2*floor(code/4)
 let bit0 = code - 2*floor(code/2)
 * The code is written at 0.2 us, after an operating point at code 8, as a register would be after
-* power-up, and the events wait 12 us for the shaper to settle.
+* power-up, and the events wait 12 us for the shaper to settle. Its edges take 100 ns: with 10 ns
+* edges the run at ff_hot stopped at the write on "timestep too small" in the bandgap's pnpMPA.
 let logic = @vlogic[dc]
 let level3 = bit3*logic
 let level2 = bit2*logic
 let level1 = bit1*logic
 let level0 = bit0*logic
-alter @vgain3[pwl] = [ 0 $&logic 0.2u $&logic 0.21u $&level3 ]
-alter @vgain2[pwl] = [ 0 0 0.2u 0 0.21u $&level2 ]
-alter @vgain1[pwl] = [ 0 0 0.2u 0 0.21u $&level1 ]
-alter @vgain0[pwl] = [ 0 0 0.2u 0 0.21u $&level0 ]
+alter @vgain3[pwl] = [ 0 $&logic 0.2u $&logic 0.3u $&level3 ]
+alter @vgain2[pwl] = [ 0 0 0.2u 0 0.3u $&level2 ]
+alter @vgain1[pwl] = [ 0 0 0.2u 0 0.3u $&level1 ]
+alter @vgain0[pwl] = [ 0 0 0.2u 0 0.3u $&level0 ]
 set calibration_gain = $&gain_code8_mv_fc
 set calibrated_code = $&code
 destroy all

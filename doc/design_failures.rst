@@ -349,6 +349,35 @@ Folded-cascode shaper's operating point in the channel
    zero is lost in the whole circuit, and a small change anywhere decides it. Not fixed: the shaper
    stays its own cell.
 
+Gain trim on the channel's shaper
+   The first shaper had no gain trim, and its gain per input charge was 19.55, 17.74, 17.54 and
+   16.53 mV/fC at tt, ss_cold, ss_hot and ff_hot (CI run of 29bfea5). Fix: the folded-cascode
+   shaper's 4-bit trim, which moves stage 2's C1 and C2 against each other, at a third of its
+   capacitance, because this shaper's stage 2 network has three times that impedance. Code 8 gives
+   about the former C1 and C2. At ss_cold the calibrated code 2 raises stage 2's Q, and the
+   undershoot figure rose from 0.04 to 0.48 %: its lowest point after the 80 fC peak is a 9 mV dip
+   at 72 us, when the peak detector leaves read and its input switch hands pd_ina back from aout
+   to vsh (waveform of the pulse bench, read once).
+
+Planted stage 2 resistor fault and the gain calibration
+   With the gain trim the calibration takes up the planted fault's gain error (19.76 mV/fC at tt
+   at code 10, within 18 to 22), so the gain row no longer catches it. The fault also breaks stage
+   2's 1 : 5 divider against the reference network's, which pulls the baseline to 64 mV, where
+   the nonlinearity is 6.5 % and the range 0 V at tt (pulse and linearity benches on a patched
+   copy). Fix: the fault is planted against the nonlinearity row. It counts only once that row is
+   met at every corner.
+
+Bandgap pnpMPA and timestep too small
+   With the bias cell's new filters on vblref, the vbl pull-up's gate and nref, the startup bench
+   (the bias cell alone on a 1 ms supply ramp) stopped at 0.537 ms at tt and -40 C with "timestep
+   too small" in the bandgap's Q1. The same deck finished with any one of the three filters
+   removed, and with irb (the base resistance's current modulation, 1e-15 A) taken out of a copy
+   of the kit's pnpMPA model. Of 42 runs of seven such variants at tt, ss and ff, -40 and 85 C
+   (hand decks from the signoff netlist), only that one stopped. With npn13G2 diodes in place of
+   the pnpMPA, five of six stopped. The trouble therefore lies in how ngspice steps the kit's
+   pnpMPA (R29): it strikes a transient now and then, and any change in the circuit moves which
+   run it strikes. Not fixed: the kit's model is not changed, and the runs it stops are pending.
+
 Threshold on the input charge
    With the trim bench's thresholds found by bisection on a strip current pulse, the charge at the
    input, 16 of the 18 samples that finished at tt lie within 0.12 fC of 1 fC and samples 6 and 11

@@ -97,9 +97,10 @@ test that is not built yet; such items stand in the pending list.
    * - R14
      - Shaper stage 1 lost 41 % of its swing at ff_hot, with its input 16 mV off vref_in.
      - high
-     - Folded-cascode stages with the shaper's own reference buffer, built on the schematic but
-       not yet in the channel (see the design failures). Not fixed in the channel.
-     - Gain, inl and range rows at every corner. The pulse bench prints pz_excursion_pct.
+     - Stage 1's loads and output devices at W/L 8 leave its input pair 0.43 V of margin at
+       ff_hot. The folded-cascode shaper stays a cell of its own (see the design failures).
+     - Gain, inl and range rows at every corner, the headroom bench. The pulse bench prints
+       pz_excursion_pct.
    * - R15
      - M1's current followed vdd and the resistor corner (474 to 766 uA), and Mc left
        saturation at ff_hot for 80 fC.
@@ -189,8 +190,9 @@ test that is not built yet; such items stand in the pending list.
        instead of nodesets, and hold and aout get a start switch instead of 1 TOhm (see the
        design failures).
      - Every CI transient at every corner. The startup bench, without the nodeset, shows the
-       cores starting by themselves. Open: three trim samples, and with the missing Mpz copy
-       planted the pulse bench at ss_cold, find no operating point.
+       cores starting by themselves. The cause is how ngspice steps the kit's pnpMPA: a deck that
+       stops finishes with irb taken out of a copy of the model (design failures). The kit's
+       model is not changed. Open: the runs it stops, in signoff/pending.
    * - R30
      - Shaper stage 1's nMOS pair left saturation hot (-0.12 V at ff_hot), and the folded-cascode
        shaper that held there was kept off main and lost.
@@ -198,10 +200,10 @@ test that is not built yet; such items stand in the pending list.
      - A folded-cascode shaper (nMOS pairs, own reference buffer, class-A output, 4-bit gain trim
        on C1 and C2) is on main as its own cell. It is not in the channel yet: with it the
        channel's operating point ends in NaN at ss_cold and on the transient fallback at ff_hot,
-       after three recorded attempts (see the design failures). In its own bench every code runs
-       at tt, ss_hot and ff_hot.
-     - make shaper-folded (gain, peaking and baseline at five codes). Pending: every row at
-       ff_hot.
+       after four recorded attempts (see the design failures). In its own bench every code runs
+       at tt, ss_hot and ff_hot. The channel's shaper holds at ff_hot with wider stage 1 loads
+       instead (R14).
+     - make shaper-folded (gain, peaking and baseline at five codes), the headroom bench.
    * - R31
      - Matrix factorisation, not the circuit, set CI time: 130 s against 16.6 s for 11 us idle.
      - high
@@ -270,8 +272,9 @@ test that is not built yet; such items stand in the pending list.
      - The threshold residual needs the gain within 1.5 %, and the trim must reach +11 %.
      - medium
      - 3 bits cannot cover -12 % to +12 % at steps of at most 3 %, so the trim has 4 bits
-       (code 8 nominal, about 2 % a step). At tt it covers +19.5 % to -12.5 % around code 8.
-     - Gain row and the calibrated code at every corner, once that shaper is in the channel.
+       (code 8 nominal, about 2 % a step). The channel's shaper carries the folded-cascode
+       shaper's trim at a third of its capacitance.
+     - Gain row and the calibrated code at every corner (pulse bench).
    * - R41
      - Three peaking times is still inside the pulse.
      - low

@@ -147,9 +147,10 @@ and one runs the tests:
 clean clone, installing the Python packages of `requirements.txt` and the Debian packages it needs.
 It also needs KLayout (for the layout), and OpenROAD, Yosys and the OpenROAD flow scripts (for `make flow`,
 the logic's flow in doc/flow.rst), which the machine image provides like ngspice and Icarus.
-Three targets run outside CI and their results are recorded in doc/: `make undershoot-mismatch` runs the
+Four targets run outside CI and their results are recorded in doc/: `make undershoot-mismatch` runs the
 pulse bench over 20 mismatch samples at ss_cold, `make leakage-sweep` the baseline against strip leakage
-from 0 to 2 nA at every corner, and `make crossings` each block's shortest bench at four crossed corners
+from 0 to 2 nA at every corner, `make power-up` the channel's start from 0 V with no strip leakage at
+ss_cold and ff_hot, and `make crossings` each block's shortest bench at four crossed corners
 (benches/crossings.toml). `make shaper-folded` runs the folded-cascode shaper behind the charge amplifier at
 five gain codes and every corner.
 
