@@ -93,10 +93,10 @@ Every bench feeds each supply through its own 2 Ohm pad and returns vss through 
 Results
 -------
 
-The figures come from ``signoff run signoff/channel.toml`` in the CI run of commit 29bfea5 on a
-clean clone, with the first shaper in the channel. Transistor figures are from the schematics of
-every block but the charge amplifier, which is extracted from its layout. Gain and ENC are per charge
-at the input, from a current pulse of known area out of the input. The model rows come from the model
+The figures come from ``signoff run signoff/channel.toml`` on commit db03bcf, run before the CI run of
+536bca6, which changes only the pending list. Transistor figures are from the schematics of every block but
+the charge amplifier, which is extracted from its layout. Gain and ENC are per charge at the input, from a
+current pulse of known area out of the input, after the gain calibration. The model rows come from the model
 bench of the same run. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C)
 and ff_hot (3.6 V, 85 C).
 
@@ -113,69 +113,63 @@ and ff_hot (3.6 V, 85 C).
    * - Whole channel trims, shapes, fires at 1 fC and holds the peak
      - pass
      - pass
+     - no operating point
      - pass
-     - search ends at code 15
-     - search ends at code 15
+     - no operating point
    * - ENC at 30 pF, estimate from .noise (e)
      - at most 380
-     - 357.3
-     - 340.0
-     - 409.8
-     - 428.0
+     - 331.6
+     - 315.6
+     - 379.2
+     - 350.8
    * - ENC of the front end (e)
      - at most 340
-     - 297.6
-     - 285.5
-     - 337.1
-     - 287.4
+     - 297.5
+     - 284.9
+     - 338.5
+     - 314.9
    * - ENC of everything after the front end (e)
      - at most 150
-     - 197.8
-     - 184.7
-     - 233.0
-     - 317.1
+     - 146.5
+     - 135.6
+     - 170.9
+     - 154.6
    * - Gain per input charge (mV/fC)
      - 18 to 22
-     - 19.55
-     - 17.74
-     - 17.54
-     - 16.53
+     - 19.97
+     - 20.25
+     - 20.20
+     - 19.84
    * - Gain per test charge (mV/fC)
      - printed
-     - 18.43
-     - 16.80
-     - 16.59
-     - 15.32
+     - 18.84
+     - 19.10
+     - 19.02
+     - 18.59
    * - Integral nonlinearity of the held amplitude, 2 to 80 fC (%)
      - at most 0.5
      - 0.106
-     - 0.096
-     - 0.290
-     - 1.852
+     - 0.097
+     - 0.315
+     - 0.719
    * - Linear range above the baseline (V)
      - at least 1.6
-     - 2.009
-     - 2.001
-     - 1.974
-     - 0
+     - 2.013
+     - 2.006
+     - 1.988
+     - 1.649
    * - Undershoot after 80 fC, signed (%)
      - at most 1
-     - 0.034
-     - 0.043
-     - 0.075
-     - 0.026
-   * - Tail seven peaking times after 80 fC (%)
-     - printed
-     - 0.012
-     - -0.040
-     - -0.070
-     - 0.100
+     - 0.033
+     - 0.476
+     - 0.268
+     - 0.037
    * - Charge amplifier loop phase margin at 30 pF (deg)
      - at least 55
      - 85.9
      - 85.5
-     - 86.3
-     - 87.4
+     - 86.1
+     - 86.5
    * - Phase margin of every other loop (deg)
      - at least 45
      - 61.9
@@ -184,69 +178,68 @@ and ff_hot (3.6 V, 85 C).
      - 60.4
    * - Core current after a slow supply ramp, worst of -40 and 85 C (uA)
      - at least 1
-     - 2.40
-     - 2.16
-     - 2.16
+     - 2.42 at 85 C, -40 C stopped
+     - 2.15
+     - 2.15
      - 2.69
    * - Charge from a disc toggle or a peak detector phase (fC)
      - at most 0.02
-     - 0.0088
-     - 0.0062
-     - no toggle
-     - no toggle
+     - 0.0082
+     - 0.0058
+     - 0.0044
+     - 0.0174
    * - 1 mV at 100 kHz on vdd, as input charge (fC)
      - at most 0.05
      - 0.0146
-     - 0.0142
-     - 0.0337
-     - 0.182
+     - 0.0143
+     - 0.0203
+     - 0.0202
    * - 1 mV at 100 kHz on vdd_in, as input charge (fC)
      - at most 0.05
-     - 0.0069
-     - 0.0071
-     - 0.0190
-     - 0.157
+     - 0.0175
+     - 0.0177
+     - 0.0193
+     - 0.0166
    * - vref_in swing during an 80 fC event (mV)
      - at most 1
-     - 0.884
-     - 0.754
-     - 0.600
-     - 0.977
+     - 0.833
+     - 0.704
+     - 0.577
+     - 1.011
    * - Peaking time (us)
      - 2.0 within 5 % at tt
-     - 2.42
+     - 2.34
+     - 2.80
      - 3.00
-     - 3.00
-     - 2.24
+     - 1.91
    * - Held amplitude against the shaped peak (mV)
      - at most 3, stretch
-     - 12.0
-     - 6.4
-     - 3.8
-     - 64.9
+     - 11.7
+     - 5.0
+     - 6.3
+     - 65.8
    * - Model against transistors, shaped peak (%)
      - at most 2
-     - 0.64
-     - 0.63
-     - 0.48
-     - 18.37
+     - 0.99
+     - 1.00
+     - 1.06
+     - 0.40
    * - ENC slope against input capacitance, model (e/pF)
      - at most 8, stretch
-     - 4.45
-     - 3.32
-     - 5.13
-     - 5.67
+     - 4.69
+     - 3.52
+     - 5.46
+     - 5.95
    * - Americium 59.5 keV line FWHM, model (keV)
      - printed
-     - 3.08
-     - 2.93
-     - 3.49
-     - 3.94
+     - 2.97
+     - 2.82
+     - 3.37
+     - 3.13
 
-At tt only, over 20 mismatch samples, the threshold after trim, in charge at the input, lay from
-0.913 to 1.060 fC in the 17 samples that finished (worst error 0.087 fC against 0.12 fC), and from
-0.239 to 1.597 fC before trim. Samples 4, 11 and 18 stopped on an operating point that ngspice did
-not find, so the row stays open. Supply power at tt is 3.96 mW against 6 mW. The
+At tt only, over 20 mismatch samples, the threshold after trim, in charge at the input, lay within
+0.116 fC of 1 fC in the 19 samples that finished, against 0.12 fC. Sample 6 stopped in ngspice on its
+threshold deck, so the row stays open. Supply power at tt is 3.97 mW against 6 mW. The
 logic bench found no failure and no unknown output after reset. The logic's flow routes with no
 violation, with a worst setup slack of 77.42 ns and a worst hold slack of 0.117 ns over the slow and
 fast corners with a 5 % derate.
@@ -288,10 +281,21 @@ Ctest hides, because Ctest and Cf are both MIM. The pedestal is the intercept of
 two test-pulse heights, which the MIM corner does not move. The gain is then the slope from a known
 line, 59.5 keV in silicon being 2.63 fC. The benches calibrate the same way on a current pulse of
 known area out of the input, at gain code 8, and pick the code nearest 20 mV/fC at about 2 % a step,
-a higher code lowering the gain. This version's shaper has no gain trim, so the gain code has no
-effect and the calibration gives a correction for the converter only. The folded-cascode shaper,
-not yet in the channel, trims the gain by moving stage 2's C1 and C2 against each other. In its own
-bench behind the extracted charge amplifier (``make shaper-folded``, schematic shaper) it gave:
+a higher code lowering the gain. The shaper trims its gain by moving pieces of stage 2's C1 and C2
+against each other, which keeps their product and the DC gain. In the run above the pulse bench chose
+these codes (gains per input charge, schematic shaper, extracted charge amplifier):
+
+=========  ==================  ====  ==========  ==========
+corner     gain at code 8      code  calibrated  peaking
+=========  ==================  ====  ==========  ==========
+tt         19.59 mV/fC         7     19.97       2.34 us
+ss_cold    17.76 mV/fC         2     20.25       2.80 us
+ss_hot     17.69 mV/fC         2     20.20       3.00 us
+ff_hot     21.84 mV/fC         13    19.84       1.91 us
+=========  ==================  ====  ==========  ==========
+
+The folded-cascode shaper, not in the channel, carries the same trim at three times the capacitance. In
+its own bench behind the extracted charge amplifier (``make shaper-folded``, schematic shaper) it gave:
 
 =========  ============  ============  ============  ============
 code       tt            ss_cold       ss_hot        ff_hot
@@ -317,20 +321,20 @@ the sweep at each corner and the command that made it.
 Limits of this version
 ----------------------
 
-* Shaper stage 1 leaves saturation at ff_hot. There the gain, nonlinearity and range miss their
-  limits, the baseline lies above the trim's reach so the search ends at code 15 (at ss_hot too),
-  and supply ripple reaches vsh. The model's agreement misses at ff_hot for the same reason.
-* At ss_hot and ff_hot disc never toggles in the kick bench, because the baseline lies above the
-  trim's reach, so the kick row has no figure there.
-* ENC misses its limit at ss_hot and ff_hot, and the back end takes more than its 150 e there. ENC
-  is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are
-  silent in a transient.
-* The peaking time is 2.42 us at tt against the 2.0 us aimed at.
-* The held amplitude lies 6 to 65 mV from the shaped peak, against the 3 mV aimed at.
-* The trim covers 0.70 to 1.23 nA of strip leakage at tt and none at ff_hot.
+* ngspice finds no operating point for the whole channel deck at ss_cold and ff_hot, and stops one
+  trim sample and the bias cell's slow ramp at tt and -40 C, in the bandgap's pnpMPA (design failures).
+* The back end takes more than its 150 e at ss_hot and ff_hot, and ENC at ss_hot lies 0.8 e under
+  its limit. ENC is an estimate from .noise, because ngspice has no periodic noise analysis and its
+  devices are silent in a transient.
+* vref_in moves 1.011 mV during an 80 fC event at ff_hot, against 1 mV.
+* The peaking time is 2.34 us at tt against the 2.0 us aimed at.
+* The held amplitude lies 5 to 66 mV from the shaped peak, against the 3 mV aimed at, and sets the
+  nonlinearity of the held amplitude at ff_hot (0.719 % against a shaped 0.153 %).
+* The trim covered 0.70 to 1.23 nA of strip leakage at tt and none at ff_hot on an earlier tree,
+  before the gain trim and the stage 1 loads (the leakage page); not rerun.
 * After the supplies rise, the channel needs about 0.35 ms at ss_cold and 0.23 ms at ff_hot with no
   strip leakage to reach its running state: the bias filters charge for about 150 us, and then the
-  charge amplifier's output sits at vdd until its reset device discharges it (make power-up,
-  schematic with the extracted charge amplifier).
+  charge amplifier's output sits at vdd until its reset device discharges it (make power-up on the
+  tree after bc55fb5, before this version's filters, schematic with the extracted charge amplifier).
 * Only the charge amplifier is drawn. Every other block is simulated from its schematic with
   estimated wire loads.

@@ -157,7 +157,9 @@ At ff_hot the model misses the transistors by far more than 2 %. The small-signa
 the operating point gives 13.18 mV/fC where the pulse gives 15.49 mV/fC, and the 80 fC pulse
 differs more. This is the corner where the first shaper's stage 1 input pair leaves saturation,
 so its gain at rest is not its gain during the pulse, and a model linearised at the operating
-point cannot follow it. The row stays pending there.
+point cannot follow it. With stage 1's loads widened the model bench of the signoff run of db03bcf
+agreed within 0.99, 1.00, 1.06 and 0.40 % at the four corners (datasheet); the table above was not
+rerun on that tree.
 
 The model's ENC at 30 pF lies about 2 % under the transistor figure at tt, because the fitted
 transfer falls faster than the simulated one above 2 MHz, where the series noise still adds a

@@ -57,78 +57,72 @@ because ngspice's devices are silent in a transient.
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml` in the CI run of commit 29bfea5 on a clean clone,
-with the charge amplifier extracted from its layout and every other block on its schematic (estimated wire
-loads and junction areas). The shaper is the first channel's. The corners are the locked ones: tt (3.3 V,
+The figures below come from `signoff run signoff/channel.toml` on commit db03bcf, run here before the CI run of
+536bca6 (which changes only the pending list), with the charge amplifier extracted from its layout and every other
+block on its schematic (estimated wire loads and junction areas). The corners are the locked ones: tt (3.3 V,
 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Gain and ENC are per charge at
-the input, from a current pulse of known area out of the input.
+the input, from a current pulse of known area out of the input, after the gain calibration.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Whole channel: trims, shapes, fires at 1 fC, holds the peak | pass | pass | pass | search ends at code 15 | search ends at code 15 | pending |
-| ENC at 30 pF (estimate from .noise) | at most 380 e | 357.3 | 340.0 | 409.8 | 428.0 | pending |
-| ENC of the front end (project row) | at most 340 e | 297.6 | 285.5 | 337.1 | 287.4 | met |
-| ENC of everything after it (project row) | at most 150 e | 197.8 | 184.7 | 233.0 | 317.1 | pending |
-| Gain per input charge | 18 to 22 mV/fC | 19.55 | 17.74 | 17.54 | 16.53 | pending |
-| Gain per test charge (printed) | | 18.43 | 16.80 | 16.59 | 15.32 | |
-| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.106 | 0.096 | 0.290 | 1.852 | pending |
-| Linear range above baseline | at least 1.6 V | 2.009 | 2.001 | 1.974 | 0 | pending |
-| Undershoot after 80 fC, signed | at most 1 % | 0.034 | 0.043 | 0.075 | 0.026 | met |
-| Tail seven peaking times after 80 fC (printed) | | 0.012 % | -0.040 % | -0.070 % | 0.100 % | |
-| Charge amplifier loop phase margin, 30 pF | at least 55 deg | 85.9 | 85.5 | 86.3 | 87.4 | met |
-| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.087 of 17, samples 4, 11 and 18 found no operating point | | | | pending |
+| Whole channel: trims, shapes, fires at 1 fC, holds the peak | pass | pass | no operating point | pass | no operating point | pending |
+| ENC at 30 pF (estimate from .noise) | at most 380 e | 331.6 | 315.6 | 379.2 | 350.8 | met |
+| ENC of the front end (project row) | at most 340 e | 297.5 | 284.9 | 338.5 | 314.9 | met |
+| ENC of everything after it (project row) | at most 150 e | 146.5 | 135.6 | 170.9 | 154.6 | pending |
+| Gain per input charge, calibrated | 18 to 22 mV/fC | 19.97 | 20.25 | 20.20 | 19.84 | met |
+| Gain per test charge (printed) | | 18.84 | 19.10 | 19.02 | 18.59 | |
+| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.106 | 0.097 | 0.315 | 0.719 | pending |
+| Linear range above baseline | at least 1.6 V | 2.013 | 2.006 | 1.988 | 1.649 | met |
+| Undershoot after 80 fC, signed | at most 1 % | 0.033 | 0.476 | 0.268 | 0.037 | met |
+| Charge amplifier loop phase margin, 30 pF | at least 55 deg | 85.9 | 85.5 | 86.1 | 86.5 | met |
+| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.116 of 19, sample 6 stopped in ngspice | | | | pending |
 | Threshold error before trim (printed) | | worst 0.761 of 17 | | | | |
-| Supply power, quiescent | at most 6 mW | 3.96 | | | | met |
+| Supply power, quiescent | at most 6 mW | 3.97 | | | | met |
 | Phase margin of every other loop | at least 45 deg | 61.9 | 63.4 | 62.2 | 60.4 | met |
-| Core current after a slow supply ramp, -40 and 85 C | at least 1 uA | 2.40 | 2.16 | 2.16 | 2.69 | met |
-| Bandgap start-up current after the ramp (project row, nA) | at most 10 nA | 0.0012 | 0.0005 | 0.0005 | 0.0032 | met |
-| Charge from a disc toggle or a peak detector phase (project row) | at most 0.02 fC | 0.0088 | 0.0062 | disc never toggles | disc never toggles | pending |
-| 1 mV of 100 kHz on vdd (project row) | at most 0.05 fC | 0.0146 | 0.0142 | 0.0337 | 0.182 | pending |
-| 1 mV of 100 kHz on vdd_in (project row) | at most 0.05 fC | 0.0069 | 0.0071 | 0.0190 | 0.157 | pending |
-| vref_in swing during 80 fC (project row) | at most 1 mV | 0.884 | 0.754 | 0.600 | 0.977 | met |
-| Peaking time (printed) | 2.0 us within 5 % at tt | 2.42 | 3.00 | 3.00 | 2.24 | not met |
-| Held amplitude against the shaped peak (stretch) | at most 3 mV | 12.0 | 6.4 | 3.8 | 64.9 | missed |
+| Core current after a slow supply ramp, -40 and 85 C | at least 1 uA | 2.42 (85 C), -40 C stopped | 2.15 | 2.15 | 2.69 | pending |
+| Bandgap start-up current after the ramp (project row, nA) | at most 10 nA | 1.2 (85 C), -40 C stopped | 0.47 | 0.47 | 3.2 | pending |
+| Charge from a disc toggle or a peak detector phase (project row) | at most 0.02 fC | 0.0082 | 0.0058 | 0.0044 | 0.0174 | met |
+| 1 mV of 100 kHz on vdd (project row) | at most 0.05 fC | 0.0146 | 0.0143 | 0.0203 | 0.0202 | met |
+| 1 mV of 100 kHz on vdd_in (project row) | at most 0.05 fC | 0.0175 | 0.0177 | 0.0193 | 0.0166 | met |
+| vref_in swing during 80 fC (project row) | at most 1 mV | 0.833 | 0.704 | 0.577 | 1.011 | pending |
+| Peaking time (printed) | 2.0 us within 5 % at tt | 2.34 | 2.80 | 3.00 | 1.91 | not met |
+| Held amplitude against the shaped peak (stretch) | at most 3 mV | 11.7 | 5.0 | 6.3 | 65.8 | missed |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | met |
 | Logic flow: route violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 77.42, 0.117 | | | | met |
-| Model against transistors on the shaped peak (model bench) | at most 2 % | 0.64 | 0.63 | 0.48 | 18.37 | pending |
-| Noise slope from the model (stretch) | at most 8 e/pF | 4.45 | 3.32 | 5.13 | 5.67 | met |
-| Americium line FWHM from the model (stretch, keV) | | 3.08 | 2.93 | 3.49 | 3.94 | printed |
+| Model against transistors on the shaped peak (model bench) | at most 2 % | 0.99 | 1.00 | 1.06 | 0.40 | met |
+| Noise slope from the model (stretch) | at most 8 e/pF | 4.69 | 3.52 | 5.46 | 5.95 | met |
+| Americium line FWHM from the model (stretch, keV) | | 2.97 | 2.82 | 3.37 | 3.13 | printed |
 
-`signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS in the same run
-(DRC, LVS and its loop phase margin after extraction). Of the planted faults, the compensation
-capacitor at a hundredth of its area is caught by the phase margin row and the trim search's majority one
-sample short by the logic bench. The missing Mpz copy raises the undershoot to 1.70 % at tt, but its pulse run
-at ss_cold finds no operating point, so signoff counts it as not caught; stage 2's resistor at twice its length
-is not counted because the gain row already misses at three corners with the first shaper. Both stand in
-signoff/pending.
+`signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS in the CI run of 29bfea5
+(DRC, LVS and its loop phase margin after extraction). Of the planted faults, the compensation capacitor at a
+hundredth of its area is caught by the phase margin row, the missing Mpz copy by the undershoot row and the trim
+search's majority one sample short by the logic bench. Stage 2's resistor at twice its length is taken up by the
+gain calibration but pulls the baseline to 64 mV (nonlinearity 6.5 % at tt); it is planted against the
+nonlinearity row, which misses at ff_hot without it, so signoff cannot count it and it stands in signoff/pending.
 
-The CI run of commit 29bfea5 on a clean clone (`.ci/run` with an empty HOME) took 28.3 minutes on 8 cores:
-22.8 for the channel rows, 4.5 for the planted faults, and the rest for the build, the charge amplifier's
-configuration and the tests. The channel configuration ended SIGNOFF OPEN, with every unmet row and both
-uncounted faults in signoff/pending, and the 24 tests passed. The clean-clone runs of bc2bbd2, bf40db3 and
-87a8554 before it, with the same figures, took 22.6, 23.7 and 24.4 minutes, so the time varies by a few
-minutes from run to run and lies close to the 30 aimed at. Commits after it change documents and one
-comment line in the trim bench's deck text.
+CI_RUN_PARAGRAPH
 
 Known limitations of this version:
 
-- The shaper is the first channel's. Its stage 1 input pair leaves saturation at the fast, hot corners, which
-  costs gain, nonlinearity, range and supply rejection there and lifts the hot baseline above the trim's
-  reach, so the search ends at code 15 at ss_hot and ff_hot. The folded-cascode shaper with a 4-bit gain trim
-  is on main as its own cell (make shaper-folded), and in its own bench every gain code runs at tt, ss_hot and
-  ff_hot, but with it in the channel the operating point ends in NaN at ss_cold.
+- The shaper is the first channel's, with wider stage 1 loads that hold it in saturation at ff_hot and a 4-bit
+  gain trim on stage 2's C1 and C2. It peaks at 2.34 us at tt against 2.0 us. The folded-cascode shaper is on
+  main as its own cell (make shaper-folded), but with it in the channel the operating point ends in NaN at
+  ss_cold.
 - The benches find their operating points without nodesets through a shunt of 1e14 Ohm on every node
-  (benches/shunt.inc), and the spice options lower the pivot threshold to 1e-20 S. Three of the trim bench's
-  20 samples and the planted Mpz fault at ss_cold still find no operating point.
-- ENC is over 380 e at the hot corners, and the back end (shaper, its bias and reference network, bias
-  cell) takes 184.7 to 317.1 e against its 150 e budget.
+  (benches/shunt.inc), and the spice options lower the pivot threshold to 1e-20 S. ngspice still stops some runs
+  in the bandgap's pnpMPA or finds no operating point (the channel deck at ss_cold and ff_hot, one trim sample,
+  the startup bench at tt and -40 C); which runs it stops moves with any change of the circuit (the design
+  failures).
+- The back end (shaper, its bias and reference network, bias cell) takes 135.6 to 170.9 e against its 150 e
+  budget, over it at ss_hot and ff_hot, and ENC at ss_hot is 379.2 e against 380 e.
 - M1 runs at 430 to 650 uA over the corners (bandgap current over rppd, which moves 10 % with the resistor
   corner), against the plan's 600 uA within 10 %.
-- The held amplitude sits about 4 to 65 mV above the shaped peak, most at ff_hot, against the 3 mV goal. It is
-  not traced yet.
+- The held amplitude sits about 5 to 66 mV above the shaped peak, most at ff_hot, against the 3 mV goal: at
+  ff_hot the charger stays partly on after the peak, because the amplifier lifts the charger's gate only slowly
+  past its threshold. It sets the nonlinearity of the held amplitude at ff_hot (0.719 % against a shaped 0.153 %).
 - The baseline at vsh moves by 74.9 mV for each nA of strip leakage at tt, and the threshold trim covers
-  0.70 to 1.23 nA at tt and no leakage at ff_hot (the leakage page, from `make leakage-sweep` on the tree of
-  commit bf40db3).
+  0.70 to 1.23 nA at tt and no leakage at ff_hot (the leakage page, from `make leakage-sweep` on an earlier
+  tree, before the gain trim and the stage 1 loads; not rerun).
 - The co-simulated logic is not in the power figure (the level shifters' 1.2 V supply is).
 
 ## Getting started
