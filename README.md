@@ -93,14 +93,17 @@ the input, from a current pulse of known area out of the input, after the gain c
 | Noise slope from the model (stretch) | at most 8 e/pF | 4.69 | 3.52 | 5.46 | 5.95 | met |
 | Americium line FWHM from the model (stretch, keV) | | 2.97 | 2.82 | 3.37 | 3.13 | printed |
 
-`signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS in the CI run of 29bfea5
+`signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS in the CI run of 536bca6
 (DRC, LVS and its loop phase margin after extraction). Of the planted faults, the compensation capacitor at a
 hundredth of its area is caught by the phase margin row, the missing Mpz copy by the undershoot row and the trim
 search's majority one sample short by the logic bench. Stage 2's resistor at twice its length is taken up by the
 gain calibration but pulls the baseline to 64 mV (nonlinearity 6.5 % at tt); it is planted against the
 nonlinearity row, which misses at ff_hot without it, so signoff cannot count it and it stands in signoff/pending.
 
-CI_RUN_PARAGRAPH
+The CI run of commit 536bca6 on a clean clone (`.ci/run` with an empty HOME) passed in 32.5 minutes on 8 cores,
+over the 30 aimed at (the runs of 29bfea5 and before took 22.6 to 28.3 minutes); the faults took about 8 of them.
+The channel configuration ended SIGNOFF OPEN, with every unmet row and the uncounted fault in signoff/pending, the
+charge amplifier's ended SIGNOFF PASS, and the 24 tests passed. Commits after it change documents only.
 
 Known limitations of this version:
 
