@@ -56,8 +56,16 @@ xbufw write write_l vddd 0 sg13g2_buf_1
 xbufr read read_l vddd 0 sg13g2_buf_1
 xbufs reset reset_l vddd 0 sg13g2_buf_1
 
+* The operating point is solved once for the circuit and then once for the logic. With ngspice's
+* alternation between the two, disc sat at the bridge's threshold at ff_hot and the deck ran 19
+* transient operating points in 22 minutes before it gave up.
+.option noopalter
 .tran 20n 50u
+* Where Newton and both steppings fail, ngspice's transient operating point runs 10 us by default,
+* and at ff_hot it handed over vbl at 0.08 V with the bias filters still charging. It runs 1 ms
+* here, seven times their 140 us.
 .control
+optran 1 1 1 1u 1m 0
 run
 let half = 0.55
 meas tran done_at when v(trim_done)=0.55 rise=1

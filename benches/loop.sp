@@ -39,7 +39,10 @@ Xcsa2 in2 test2 out2 pz2 vref_in2 vdd vdd 0 ib_csa2 ib_sf2 ib_reset2 csa
 Xsh2 pz2 vref_in2 vbl2 vsh2 vdd 0 0 0 vdd 0 ib_sh2 shaper
 Cbreak out2 0 1
 
+* Where Newton and both steppings fail, as at tt, ngspice's transient operating point runs 1 ms
+* instead of its default 10 us, so that the bias cell's 140 us filters have settled.
 .control
+optran 1 1 1 1u 1m 0
 op
 let vsg1 = v(vdd) - v(in)
 let out_in_mv = 1000 * (v(out) - v(in))

@@ -72,9 +72,12 @@ CALIBRATION = "\n".join([
 
 SEARCH = """
 istrip strip 0 0
-vclock clock_src 0 pulse 0 {vddd} 25n 1n 1n 49n 100n
-rclock clock_src clk 50
-cclock clk 0 10f
+* The tester's 10 MHz clock is a digital oscillator straight into the logic, which takes the search
+* from about 5 to 2 minutes against a pulse source with 1 ns edges. The time step is held to 5 ns:
+* with 10 or 20 ns the search stopped at a clock edge on "timestep too small".
+vclock_control clock_control 0 0
+aclock clock_control clk_d tester_clock
+.model tester_clock d_osc(cntl_array=[-1 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
 vrst rst_src 0 pwl 0 0 1u 0 1.001u {vddd}
 rrst rst_src rst_n 50
 crst rst_n 0 10f
@@ -92,14 +95,14 @@ vstart_hold hold_start 0 pwl 0 1 0.2u 1 0.21u 0
 shold xchan.hold 0 hold_start 0 start_switch
 saout aout 0 hold_start 0 start_switch
 .model to_digital adc_bridge(in_low=0.6 in_high=0.6)
-abridge_in [clk rst_n trim_start disc peak read_done] [clk_d rst_n_d trim_start_d disc_d peak_d read_done_d] to_digital
+abridge_in [rst_n trim_start disc peak read_done] [rst_n_d trim_start_d disc_d peak_d read_done_d] to_digital
 .model channel_logic_model d_cosim simulation="ivlng" sim_args=["./channel_logic.vvp"]
 alogic [read_done_d peak_d disc_d trim_start_d rst_n_d clk_d]
 + [pileup_d hit_d trim_limit_d trim_done_d reset_d read_d write_d trim_mode_d trim3_d trim2_d trim1_d trim0_d] channel_logic_model
 .model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=1n t_fall=1n)
 abridge_out [pileup_d hit_d trim_limit_d trim_done_d reset_d read_d write_d trim_mode_d trim3_d trim2_d trim1_d trim0_d]
 + [pileup hit trim_limit trim_done reset_l read_l write_l mode_l trim3_l trim2_l trim1_l trim0_l] to_analog
-.tran 20n 20u
+.tran 20n 20u 0 5n
 .control
 run
 meas tran done_at when v(trim_done)=0.55 rise=1

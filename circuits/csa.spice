@@ -135,7 +135,7 @@ XMBO vref_in buffer1 vdd vdd sg13_hv_pmos w=240u l=1u ng=24 as=65p ad=60p ps=310
 XMBOS vref_in loadref vss vss sg13_hv_nmos w=48u l=2u ng=24 as=24p ad=12p ps=120u pd=60u   ; 240 uA, low output impedance against the shaper's input current
 XCBC buffer1 buffercomp cap_cmim w=57u l=57u   ; Miller, 5 pF
 XRBZ buffercomp vref_in vss rppd w=1u l=13u b=0   ; zero
-XCBL vref_in vss cap_cmim w=100u l=100u   ; 15 pF decoupling
+XCBL vref_in vdd_in cap_cmim w=100u l=100u   ; 15 pF decoupling to vdd_in, which in and out follow
 
 * adaptive reset bias
 XMRD ib_reset ib_reset vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u   ; ib_reset diode, 10 uA

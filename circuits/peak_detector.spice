@@ -14,21 +14,21 @@ XNB1 pd_nbias pd_nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=
 
 * complementary input pair, in+ on hold, in- on pd_ina
 XNT pd_ntail pd_nbias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=4p ad=2p ps=18u pd=9u ; 10 uA
-XNI1 pd_dp1 pd_ina pd_ntail vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
-XNI2 pd_dp2 hold pd_ntail vss sg13_hv_nmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u
+XNI1 pd_dp1 pd_ina pd_ntail vss sg13_hv_nmos w=8u l=2u ng=2 as=4p ad=2p ps=18u pd=9u ; W/L 4, switches within about 0.2 V
+XNI2 pd_dp2 hold pd_ntail vss sg13_hv_nmos w=8u l=2u ng=2 as=4p ad=2p ps=18u pd=9u
 XPT pd_ptail ib_pd vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=4p ad=2p ps=18u pd=9u ; 10 uA
-XPI1 pd_dn1 pd_ina pd_ptail pd_ptail sg13_hv_pmos w=8u l=4u ng=2 as=4p ad=2p ps=18u pd=9u ; body on source for input range
-XPI2 pd_dn2 hold pd_ptail pd_ptail sg13_hv_pmos w=8u l=4u ng=2 as=4p ad=2p ps=18u pd=9u
+XPI1 pd_dn1 pd_ina pd_ptail pd_ptail sg13_hv_pmos w=16u l=2u ng=2 as=8p ad=4p ps=34u pd=17u ; body on source for input range
+XPI2 pd_dn2 hold pd_ptail pd_ptail sg13_hv_pmos w=16u l=2u ng=2 as=8p ad=4p ps=34u pd=17u
 
 * loads and current summing
-XPD1 pd_dp1 pd_dp1 vdd vdd sg13_hv_pmos w=8u l=8u ng=2 as=4p ad=2p ps=18u pd=9u
-XPD2 pd_dp2 pd_dp2 vdd vdd sg13_hv_pmos w=8u l=8u ng=2 as=4p ad=2p ps=18u pd=9u
-XPC pd_dn2 pd_dp1 vdd vdd sg13_hv_pmos w=8u l=8u ng=2 as=4p ad=2p ps=18u pd=9u ; nMOS pair minus side into the pull-down
-XND1 pd_dn1 pd_dn1 vss vss sg13_hv_nmos w=4u l=8u ng=1 as=2p ad=2p ps=9u pd=9u
-XND2 pd_dn2 pd_dn2 vss vss sg13_hv_nmos w=4u l=8u ng=1 as=2p ad=2p ps=9u pd=9u
-XNC pd_dp2 pd_dn1 vss vss sg13_hv_nmos w=4u l=8u ng=1 as=2p ad=2p ps=9u pd=9u ; pMOS pair plus side into the pull-up
-XPO pd_out pd_dp2 vdd vdd sg13_hv_pmos w=8u l=8u ng=2 as=4p ad=2p ps=18u pd=9u
-XNO pd_out pd_dn2 vss vss sg13_hv_nmos w=4u l=8u ng=1 as=2p ad=2p ps=9u pd=9u
+XPD1 pd_dp1 pd_dp1 vdd vdd sg13_hv_pmos w=16u l=4u ng=2 as=8p ad=4p ps=34u pd=17u ; W/L 4, so that XPO can pull the charger gate to vdd at ff_hot
+XPD2 pd_dp2 pd_dp2 vdd vdd sg13_hv_pmos w=16u l=4u ng=2 as=8p ad=4p ps=34u pd=17u
+XPC pd_dn2 pd_dp1 vdd vdd sg13_hv_pmos w=16u l=4u ng=2 as=8p ad=4p ps=34u pd=17u ; nMOS pair minus side into the pull-down
+XND1 pd_dn1 pd_dn1 vss vss sg13_hv_nmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u ; W/L 2, gates small enough to keep read at 60 degrees
+XND2 pd_dn2 pd_dn2 vss vss sg13_hv_nmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
+XNC pd_dp2 pd_dn1 vss vss sg13_hv_nmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u ; pMOS pair plus side into the pull-up
+XPO pd_out pd_dp2 vdd vdd sg13_hv_pmos w=16u l=4u ng=2 as=8p ad=4p ps=34u pd=17u
+XNO pd_out pd_dn2 vss vss sg13_hv_nmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
 XCW1 pd_out vss cparasitic c=5f ; 50 um internal route
 
 * input selection

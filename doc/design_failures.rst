@@ -575,3 +575,69 @@ Headroom bench on the wrong shaper
    the bench lists the channel's shaper's devices and takes the shunt of 1e14 Ohm. Run again at the
    eight corners, it gave figures at six; at slow_cold the operating point failed and at ss_hot one
    came from the transient fallback (the crossings page).
+
+Peak detector held 66 mV high at ff_hot
+   In the pulse bench at ff_hot the 80 fC event was held 65.8 mV above its peak, which set the
+   nonlinearity there (0.719 % on the hold capacitor against 0.153 % shaped). The waveforms showed
+   two causes. The write amplifier's output mirrors were 8 by 8 um (W/L 1), so at ff_hot their
+   diodes stood at 1.7 to 2.0 V and the pull-up XPO fell into triode 0.5 to 0.9 V below vdd. The
+   charger's gate then never came within 0.1 V of vdd during write, and the charger went on
+   feeding Ch in weak inversion for a microsecond after the peak (42 mV). Second, the level
+   shifters let read rise about 1.5 ns before write falls. In that overlap aout, still at the last
+   event's level, dragged the charger's gate down through both output switches and put charge on
+   Ch (a further 24 mV). On the peak detector alone with an ideal semi-Gaussian input (a deck
+   outside the project) mirrors of 32 by 8 and 16 by 8 um with input pairs at W/L 4 held within
+   6.7 mV at ff_hot from 0.04 to 1.8 V, and mirrors of 1 or 2 um length lost gain and held 17 to
+   34 mV high at small amplitudes. Three attempts followed in the channel. Mirrors of 32 by 8 um
+   with a second switch in series with each output switch, closed only once write is low, gave
+   7.0 mV at ff_hot in the pulse bench and 0.159 % in the linearity bench, but in the whole run
+   the read buffer's phase margin fell to 30 degrees (the mirror gates at the buffer's second pole)
+   and the operating points of the pulse, linearity, ripple and model benches at ss_hot failed;
+   with aout floating in the model deck they came from ngspice's 10 us transient fallback, vsh
+   at 2.46 V. The same output switch driven from a local read-and-not-write gate failed the same
+   operating point. Fix: mirrors of 16 by 4 um (pMOS, W/L 4) and 8 by 4 um (nMOS, W/L 2) with the
+   input pairs at W/L 4 and the output switches as before. The read buffer keeps 62.7 degrees at
+   ff_hot and 63.9 at tt (60.4 and 61.9 before). Its operating points converge at ss_hot in the
+   model deck and at ss_cold in the kick bench; the same sizes with two fingers on the nMOS did
+   not converge in the kick bench at ss_cold. The overlap at the start of read is not mended.
+
+Channel deck at ff_hot: alternation and an unfinished operating point
+   The channel deck at ff_hot ran 22 minutes and ended with no figure. Newton and both steppings
+   failed, the transient operating point succeeded, and XSPICE then alternated between the
+   circuit and the logic: disc sat at the bridge's threshold, and each alternation ran the whole
+   sequence again, 19 times. Two bridge thresholds (0.3 and 0.7 of vddd) stopped the alternation
+   but handed the logic unknown levels while disc crossed, and at tt the 80 fC event then went
+   unseen, so that was taken back. Fix: .option noopalter, which solves the circuit once and the
+   logic once. The run then gave figures, but vbl stood at 0.08 V and rose through the search:
+   ngspice's transient operating point runs only 10 us by default, and the bias filters take
+   140 us. Fix: optran runs it for 1 ms in the channel and loop benches (the loop bench at tt
+   also takes its operating point that way; its phase margin stayed at 85.9 degrees). At ff_hot vbl
+   is then 0.358 V, as in the pulse bench, but vsh rests at 0.551 V at gain code 8 where Newton's
+   operating point of the pulse bench gives 0.427 V, the search ends at code 15 on its limit, and
+   the row still misses there. A node by node comparison on the model bench's deck at ss_hot
+   found the cause: after 1 ms the shaper's bias line behind its 2 MOhm, 72 pF ten-piece filter
+   was still 7.5 mV short and the charge amplifier's output 39 mV off, which moves vsh by 105 mV.
+   The channel deck at ff_hot therefore needs Newton's operating point, or a transient of several
+   milliseconds, and has neither yet.
+
+Run time of the trim and channel benches
+   A whole run took 34 minutes on 8 cores, of which the 20 trim samples took about 8 minutes each,
+   5 of them in the search. The tester's clock, a pulse source with 1 ns edges, held the time step
+   under 1 ns twice a period. Fix: in the trim search the clock is a digital oscillator straight
+   into the logic, with the time step held to 5 ns. Sample 3 then searched in 2.1 minutes against
+   3.8 under the same load, and samples 3, 6, 10 and 18 ended on the codes of the earlier run.
+   With 10 or 20 ns of step limit the search stopped at a clock edge on "timestep too small". In
+   the channel deck the same clock took tt from 10 to 4.5 minutes, but in one run at tt the logic
+   stopped on "time reversal in Icarus Shim VPI" after ngspice stepped back past a disc edge, so
+   the channel deck keeps the pulse clock.
+
+vref_in swing at ff_hot
+   With the first shaper the swing around an 80 fC event was 0.833 mV at tt and 1.011 mV at
+   ff_hot, over the 1 mV row there. Read in the pulse bench's waveform at ff_hot, the swing is
+   spikes of under 1 mV at the peak detector's write and read edges, where the level shifters'
+   current lifts vss by 0.6 mV through its 1 Ohm return, and vref_in followed vss through its
+   15 pF decoupling. Fix: the decoupling returns to vdd_in, which in and out follow and which
+   carries no switching current. The pulse bench gave 0.452 mV at ff_hot and 0.303 mV at ss_hot,
+   the ripple rows at ff_hot stayed at 0.0202 and 0.0167 fC, and the drawn cell passed DRC, LVS
+   and its phase margin.
+
