@@ -367,6 +367,15 @@ Planted stage 2 resistor fault and the gain calibration
    copy). Fix: the fault is planted against the nonlinearity row. It counts only once that row is
    met at every corner.
 
+   With the row met at every corner (signoff run of 303b1eb), the faulted copy gives 6.64 % at
+   tt, 5.70 at ss_hot and 10.33 at ff_hot, but its linearity deck finds no operating point at
+   ss_cold, so the fault is not counted. Five runs of that deck at ss_cold, cut to its 2 fC point,
+   were made on patched copies. With ngspice's default transient operating point, with it run for
+   1 ms at 1 us or 10 ns steps, and with a 200 or 500 us supply ramp, every one ended with all
+   nodes at NaN and "trouble with" the bandgap's pnpMPA Q1, the trouble of the next note. In the
+   two runs that asked to skip Newton and the steppings through an option line, the log shows
+   they ran all the same. Not fixed: the fault's ss_cold run is pending.
+
 Bandgap pnpMPA and timestep too small
    With the bias cell's new filters on vblref, the vbl pull-up's gate and nref, the startup bench
    (the bias cell alone on a 1 ms supply ramp) stopped at 0.537 ms at tt and -40 C with "timestep
