@@ -35,10 +35,32 @@ cpeak peak 0 5f
 
 .tran 20n 10.5u
 .control
-foreach charge 2 5 10 20 40 60 80 90 100
-  alterparam qfc = $charge
-  reset
+* Only the pulser's step depends on the charge, so every point has the operating point of the first.
+* Each later point alters the step in place and starts its operating point from the last solution,
+* which skips the gmin stepping that a reset would repeat.
+set charges = ( 2 5 10 20 40 60 80 90 100 )
+echo charges $charges
+foreach charge $charges
+  let pulse_step = $charge*0.5m
+  let s1 = 1.0 - pulse_step
+  let s2 = 1.0 - 2*pulse_step
+  let s3 = 1.0 - 3*pulse_step
+  let s4 = 1.0 - 4*pulse_step
+  let s5 = 1.0 - 5*pulse_step
+  let s6 = 1.0 - 6*pulse_step
+  let s7 = 1.0 - 7*pulse_step
+  let s8 = 1.0 - 8*pulse_step
+  let s9 = 1.0 - 9*pulse_step
+  let s10 = 1.0 - 10*pulse_step
+  alter @vtest[pwl] = [ 0 1.0 1.5u 1.0 1.501u $&s1 1.502u $&s2 1.503u $&s3 1.504u $&s4 1.505u $&s5 1.506u $&s6 1.507u $&s7 1.508u $&s8 1.509u $&s9 1.510u $&s10 ]
+  * A run without an operating point leaves no time vector, so n_points keeps the 0 set here.
+  let n_points = 0
   run
+  let n_points = length(time)
+  if n_points eq 0
+    echo "no operating point at $charge fC; the sweep stops, because every point shares it"
+    break
+  end
   meas tran base avg v(xchan.vsh) from=1u to=1.5u
   meas tran top max v(xchan.vsh) from=1.5u to=5u
   let level = base + 0.999*(top - base)

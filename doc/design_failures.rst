@@ -627,7 +627,11 @@ Channel deck at ff_hot: alternation and an unfinished operating point
    found the cause: after 1 ms the shaper's bias line behind its 2 MOhm, 72 pF ten-piece filter
    was still 7.5 mV short and the charge amplifier's output 39 mV off, which moves vsh by 105 mV.
    The channel deck at ff_hot therefore needs Newton's operating point, or a transient of several
-   milliseconds, and has neither yet.
+   milliseconds, and has neither yet. Third attempt: with the transient operating point run for
+   5 ms in 5 us steps (optran 1 1 1 5u 5m 0) vsh rested at 0.5517 V and vbl at 0.3577 V, as after
+   1 ms, and the search again ended at code 15 with no hit and nothing held, so the shortfall is
+   not one of settling time. With 10 ms in 10 us steps the transient operating point stopped at
+   once on "timestep too small" in the bandgap's pnpMPA. The function row stays open at ff_hot.
 
 Run time of the trim and channel benches
    A whole run took 34 minutes on 8 cores, of which the 20 trim samples took about 8 minutes each,

@@ -6,13 +6,20 @@ import numpy as np
 
 
 def read_points(text):
-    """(nominal and injected charges in fC, shaped and held amplitudes in V) from 'point NOMINAL INJECTED SHAPED HELD'."""
+    """(nominal and injected charges in fC, shaped and held amplitudes in V) from 'point NOMINAL INJECTED SHAPED HELD',
+    one for each charge of the bench's 'charges' line."""
+    listed = re.search(r"(?m)^charges((?:[ \t]+\S+)+)[ \t]*$", text)
+    if not listed:
+        raise ValueError("no 'charges' line in the bench output")
+    expected = np.array(listed.group(1).split(), dtype=float)
     rows = re.findall(r"(?m)^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text)
     if not rows:
         raise ValueError("no 'point' lines in the bench output")
     values = np.array(rows, dtype=float)
     if not np.all(np.isfinite(values)):
         raise ValueError("a point is not a number")
+    if len(values) != len(expected) or not np.array_equal(values[:, 0], expected):
+        raise ValueError(f"points at {values[:, 0].tolist()} fC against the charges {expected.tolist()} fC")
     return values[:, 0], values[:, 1], values[:, 2], values[:, 3]
 
 

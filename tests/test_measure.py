@@ -30,14 +30,24 @@ def test_range_stops_at_the_first_compressed_point_in_either_order():
 
 
 def test_read_points_and_garbled_lines():
-    nominal, injected, shaped, held = read_points("noise\npoint 2 1.95 0.04 0.041\npoint 80 81.1 1.6 1.602\n")
+    nominal, injected, shaped, held = read_points(
+        "noise\ncharges 2 80\npoint 2 1.95 0.04 0.041\npoint 80 81.1 1.6 1.602\n")
     assert list(nominal) == [2, 80] and list(injected) == [1.95, 81.1] and list(held) == [0.041, 1.602]
     with pytest.raises(ValueError):
-        read_points("point 2 1.95 0.04 nan\n")
+        read_points("charges 2\npoint 2 1.95 0.04 nan\n")
     with pytest.raises(ValueError):
-        read_points("point 2 0.04 0.041\n")
+        read_points("charges 2\npoint 2 0.04 0.041\n")
     with pytest.raises(ValueError):
         read_points("nothing here\n")
+    with pytest.raises(ValueError):
+        read_points("point 2 1.95 0.04 0.041\n")
+
+
+def test_stopped_sweep_fails():
+    with pytest.raises(ValueError):
+        read_points("charges 2 5 80\npoint 2 1.95 0.04 0.041\npoint 5 5.1 0.1 0.101\n")
+    with pytest.raises(ValueError):
+        read_points("charges 2 5 80\npoint 2 1.95 0.04 0.041\npoint 5 5.1 0.1\npoint 80 81.1 1.6 1.602\n")
 
 
 def test_truncated_record_fails():
