@@ -4,7 +4,7 @@ BUILD := build/logic
 RTL   := rtl/channel_logic.sv
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all setup cosim logic-bench flow channel test signoff undershoot-mismatch leakage-sweep power-up shaper-folded crossings model-plots datasheet-plots
+.PHONY: all setup cosim logic-bench flow channel test signoff undershoot-mismatch leakage-sweep power-up crossings model-plots datasheet-plots
 
 all: cosim layout
 
@@ -63,16 +63,10 @@ leakage-sweep: layout
 	signoff sim benches/leakage.toml leakage --corner $$corner --out build/leakage/$$corner || status=1; \
 	done; exit $$status
 
-# power-up with no strip leakage at the two extreme corners, a recorded run outside CI, result in the design failures
-power-up: layout
-	status=0; for corner in ss_cold ff_hot; do \
-	signoff sim benches/power_up.toml power_up --corner $$corner -j 1 --out build/power_up/$$corner || status=1; \
-	done; exit $$status
-
-# the folded-cascode shaper at five gain codes behind the charge amplifier, at each corner, outside CI
-shaper-folded: layout
+# power-up with 1 nA and a trim search at every corner, a recorded run outside CI, result in the datasheet
+power-up: layout cosim
 	status=0; for corner in tt ss_cold ss_hot ff_hot; do \
-	signoff sim benches/shaper_folded.toml shaper_folded_codes --corner $$corner -j 1 --out build/shaper_folded/$$corner || status=1; \
+	signoff sim benches/power_up.toml power_up --corner $$corner -j 1 --out build/power_up/$$corner || status=1; \
 	done; exit $$status
 
 # model bench at each corner, one at a time, then the model's plots in doc/plots from those runs

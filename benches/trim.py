@@ -8,8 +8,10 @@ strip pulse, which is the charge at the input. The runs of one code differ only 
 1 us, so each resumes from a snapshot taken at 0.9 us, after a single operating point. Every deck
 has its devices in the same order, so that all draw the same mismatch sample."""
 
+import atexit
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -19,12 +21,24 @@ RUN = Path(os.environ["SIGNOFF_DIR"])
 HEADER = Path(os.environ["SIGNOFF_HEADER"])
 NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-BISECTION_STEPS = 8                 # 2.5 fC / 256, about 0.01 fC
+BISECTION_STEPS = 6                 # 0.64 fC / 64, 0.01 fC
+WINDOW_FC = 0.64                    # five LSB of the trim
+LSB_FC = 0.125                      # 2.5 mV at 20 mV/fC
+LOWEST_FC, HIGHEST_FC = 0.0, 4.0
 LOGIC_HALF = 0.55
 
 CALIBRATION_CODE = 8
 GAIN_CODES = 16
 GAIN_STEP = 0.02                    # gain change per gain code step, a higher code lowers the gain
+
+
+def record_cpu_time():
+    """CPU time of every ngspice run of this bench, for the CI's time table (tools/bench_time.py)."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (RUN / "cpu_time.txt").write_text(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}\n")
+
+
+atexit.register(record_cpu_time)
 
 
 def strip_pulse(charge_fc):
@@ -102,16 +116,20 @@ alogic [read_done_d peak_d disc_d trim_start_d rst_n_d clk_d]
 .model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=1n t_fall=1n)
 abridge_out [pileup_d hit_d trim_limit_d trim_done_d reset_d read_d write_d trim_mode_d trim3_d trim2_d trim1_d trim0_d]
 + [pileup hit trim_limit trim_done reset_l read_l write_l mode_l trim3_l trim2_l trim1_l trim0_l] to_analog
-.tran 20n 20u 0 5n
+* The four bits take 16 us from trim_start at 1.5 us, so the search is over by 17.6 us.
+.tran 20n 18u 0 5n
 .control
 run
 meas tran done_at when v(trim_done)=0.55 rise=1
-meas tran bit3 find v(trim3) at=19.9u
-meas tran bit2 find v(trim2) at=19.9u
-meas tran bit1 find v(trim1) at=19.9u
-meas tran bit0 find v(trim0) at=19.9u
+meas tran done_end find v(trim_done) at=17.95u
+meas tran bit3 find v(trim3) at=17.95u
+meas tran bit2 find v(trim2) at=17.95u
+meas tran bit1 find v(trim1) at=17.95u
+meas tran bit0 find v(trim0) at=17.95u
 let code = (bit3 gt 0.55)*8 + (bit2 gt 0.55)*4 + (bit1 gt 0.55)*2 + (bit0 gt 0.55)
-echo "searched_code $&code"
+if done_end gt 0.55
+  echo "searched_code $&code"
+end
 .endc
 .end
 """
@@ -125,8 +143,9 @@ def threshold_circuit(code):
                       *STATIC_LOGIC, ".tran 20n 4u", ".end"])
 
 
-def threshold(code, gain_code):
-    """Input charge at the threshold of one code, by bisection on the strip pulse."""
+def threshold(code, gain_code, guess):
+    """Input charge at the threshold of one code, by bisection on the strip pulse in a window of
+    WINDOW_FC around the guess, moved by a window where every step fell on one side."""
     circuit = write_deck(f"threshold{code}", threshold_circuit(code), gain_code, shunt=False).name
     snapshot = f"threshold{code}.snapshot"
     # ngspice reports the stop as "Too many iterations without convergence"; the resumed runs match
@@ -134,25 +153,43 @@ def threshold(code, gain_code):
     run(script(f"threshold{code}_snapshot", [f"source {circuit}", "stop when time > 0.9u", "run", f"snsave {snapshot}"]))
 
     def step(name, charge):
+        """Whether disc fires on the charge, and the charge measured at the input. A run stops once
+        disc fires, and otherwise runs 3 us, past the shaped peak at every corner."""
         text = run(script(f"threshold{code}_{name}", [
             f"snload {circuit} {snapshot}",
-            f"alter @istrip[pwl] = [ {strip_pulse(charge)} ]", "resume",
-            "meas tran disc_max max v(disc) from=1u to=4u",
-            "meas tran injected integ i(vstrip) from=0.95u to=2u",
+            f"alter @istrip[pwl] = [ {strip_pulse(charge)} ]",
+            f"stop when v(disc) > {LOGIC_HALF}", "resume",
+            "meas tran disc_max max v(disc) from=1u",
+            "meas tran injected integ i(vstrip) from=0.95u to=1.05u",
             'echo "measured disc_max $&disc_max"', 'echo "measured injected $&injected"']))
         measured = dict(re.findall(r"(?m)^measured\s+(\w+)\s+(\S+)", text))
         if set(measured) != {"disc_max", "injected"}:
             sys.exit(f"the threshold run {name} of code {code} printed no figures")
-        return float(measured["disc_max"]), float(measured["injected"])
+        return float(measured["disc_max"]) > LOGIC_HALF, float(measured["injected"]) * 1e15 / charge
 
-    low, high = 0.0, 2.5
-    for index in range(1, BISECTION_STEPS + 1):
-        middle = (low + high) / 2
-        if step(f"bisection{index}", middle)[0] > LOGIC_HALF:
-            high = middle
-        else:
-            low = middle
-    return step("found", (low + high) / 2)[1] * 1e15
+    low = max(LOWEST_FC, guess - WINDOW_FC / 2)
+    for window in range(1, 8):
+        high = low + WINDOW_FC
+        bottom, top, fired, quiet = low, high, False, False
+        for index in range(1, BISECTION_STEPS + 1):
+            middle = (low + high) / 2
+            above, ratio = step(f"window{window}_step{index}", middle)
+            if above:
+                high, fired = middle, True
+            else:
+                low, quiet = middle, True
+        if fired and quiet:
+            return (low + high) / 2 * ratio
+        # The threshold may lie within a step of the window's edge, so the next window overlaps it.
+        if not quiet and bottom <= LOWEST_FC:
+            print(f"note: code {code} fires on the least charge tried, {middle:.3f} fC")
+            return LOWEST_FC
+        if not fired and top >= HIGHEST_FC:
+            print(f"note: code {code} does not fire on the most charge tried, {middle:.3f} fC")
+            return HIGHEST_FC
+        overlap = WINDOW_FC / 2 ** BISECTION_STEPS
+        low = max(LOWEST_FC, bottom - WINDOW_FC + overlap) if fired else min(top - overlap, HIGHEST_FC - WINDOW_FC)
+    sys.exit(f"the threshold of code {code} lies outside the windows tried")
 
 
 def write_deck(name, body, gain_code, shunt=True):
@@ -200,7 +237,10 @@ def main():
     if not found:
         sys.exit("the search printed no code")
     code = int(round(float(found[1])))
-    thresholds = {each: threshold(each, gain_code) for each in {code, 8}}
+    # A higher code raises the threshold by about an LSB, which places the window of code 8.
+    thresholds = {code: threshold(code, gain_code, 1.0)}
+    if code != 8:
+        thresholds[8] = threshold(8, gain_code, thresholds[code] + (8 - code) * LSB_FC)
     print(f"gain_code{CALIBRATION_CODE}_mv_fc = {calibration_gain:.3f}")
     print(f"gain_code = {gain_code}")
     print(f"trim_code = {code}")

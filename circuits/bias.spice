@@ -39,18 +39,45 @@ XMOPD ib_pd nbiasquiet vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=
 * bandgap current, Banba type
 XMPA bga pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u  ; long for matching between the legs
 XMPB bgb pgap vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=4p ad=4p ps=17u pd=17u
-XQ1 vss vss bga pnpMPA a=2p p=6u
-XR1 bgb bgq vss rppd w=1u l=208u b=0                                         ; Ut ln 8 over R1, about 1 uA
-XQ2A vss vss bgq pnpMPA a=2p p=6u                                            ; eight copies of XQ1
-XQ2B vss vss bgq pnpMPA a=2p p=6u
-XQ2C vss vss bgq pnpMPA a=2p p=6u
-XQ2D vss vss bgq pnpMPA a=2p p=6u
-XQ2E vss vss bgq pnpMPA a=2p p=6u
-XQ2F vss vss bgq pnpMPA a=2p p=6u
-XQ2G vss vss bgq pnpMPA a=2p p=6u
-XQ2H vss vss bgq pnpMPA a=2p p=6u
-XR2A bga vss vss rppd w=1u l=2160u b=0                                       ; Vbe over R2, R2/R1 for a flat current
-XR2B bgb vss vss rppd w=1u l=2160u b=0
+XQ1A bga bga vss vss npn13G2 Nx=1 selft=0                                    ; Q1 in four units, collector isolated from the substrate, self-heating off at 0.26 uA a unit
+XQ1B bga bga vss vss npn13G2 Nx=1 selft=0
+XQ1C bga bga vss vss npn13G2 Nx=1 selft=0
+XQ1D bga bga vss vss npn13G2 Nx=1 selft=0
+XR1 bgb bgq vss rppd w=1u l=211u b=0                                         ; Ut ln 8 over R1, about 1 uA
+XQ2A bgq bgq vss vss npn13G2 Nx=1 selft=0                                    ; eight times Q1 in 32 units, so that their area mismatch averages
+XQ2B bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2C bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2D bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2E bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2F bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2G bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2H bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2I bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2J bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2K bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2L bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2M bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2N bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2O bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2P bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2Q bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2R bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2S bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2T bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2U bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2V bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2W bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2X bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2Y bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2Z bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2AA bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2AB bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2AC bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2AD bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2AE bgq bgq vss vss npn13G2 Nx=1 selft=0
+XQ2AF bgq bgq vss vss npn13G2 Nx=1 selft=0
+XR2A bga vss vss rppd w=1u l=1827u b=0                                       ; Vbe over R2, R2/R1 for a flat current from -40 to 85 C
+XR2B bgb vss vss rppd w=1u l=1827u b=0
 
 * bandgap amplifier
 XMBT bgtail pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=4p ad=4p ps=17u pd=17u    ; 5 uA tail

@@ -11,7 +11,7 @@ XMREF iref iref vdd vdd sg13_hv_pmos w=16u l=10u ng=16 as=10p ad=9p ps=52u pd=48
 * short of 20 mV plus one LSB: a 1 fC pulse needs about 1.3 mV more than the static decision.
 * With 8 units the trimmed thresholds on the input charge lay at 0.874 to 0.991 fC at tt, an LSB
 * wide but centred half an LSB low (trim bench, 20 samples), so I1fC takes half a unit more.
-XMSHIFT itrim iref vdd vdd sg13_hv_pmos w=29u l=10u ng=29 as=18p ad=16p ps=90u pd=87u   ; 29 units, 75 mV baseline less one LSB
+XMSHIFT itrim iref vdd vdd sg13_hv_pmos w=24u l=10u ng=24 as=15p ad=13p ps=74u pd=72u   ; 24 units, 62 mV baseline (1 nA through the 2.0 us shaper's Rf) less one LSB
 XMFC sfc iref vdd vdd sg13_hv_pmos w=8u l=10u ng=8 as=5p ad=4.5p ps=26u pd=24u          ; 8 units
 XMFHA sfca iref vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.5p ad=0.5p ps=3u pd=3u        ; half a unit more, as Ihalf
 XMFHB sfc iref sfca vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.5p ad=0.5p ps=3u pd=3u

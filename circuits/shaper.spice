@@ -38,17 +38,17 @@ XCC1 sh_first1 sh_zero1 cap_cmim w=22u l=22u
 XRZ1 sh_zero1 sh_v1 vss rppd w=1u l=20u b=0 ; nulling resistor near 1/gm of output
 
 * stage 1 feedback
-XRF1 pz sh_rf1 vss rppd w=0.5u l=295u b=0 ; 10 x 150k
-XRF2 sh_rf1 sh_rf2 vss rppd w=0.5u l=295u b=0
-XRF3 sh_rf2 sh_rf3 vss rppd w=0.5u l=295u b=0
-XRF4 sh_rf3 sh_rf4 vss rppd w=0.5u l=295u b=0
-XRF5 sh_rf4 sh_rf5 vss rppd w=0.5u l=295u b=0
-XRF6 sh_rf5 sh_rf6 vss rppd w=0.5u l=295u b=0
-XRF7 sh_rf6 sh_rf7 vss rppd w=0.5u l=295u b=0
-XRF8 sh_rf7 sh_rf8 vss rppd w=0.5u l=295u b=0
-XRF9 sh_rf8 sh_rf9 vss rppd w=0.5u l=295u b=0
-XRF10 sh_rf9 sh_v1 vss rppd w=0.5u l=295u b=0
-XCF pz sh_v1 cap_cmim w=22u l=22u ; with the resistor's own capacitance, tau 1 us
+XRF1 pz sh_rf1 vss rppd w=0.5u l=243u b=0 ; 10 x 125k, 0.82 of the former 150k for 2.0 us peaking at tt
+XRF2 sh_rf1 sh_rf2 vss rppd w=0.5u l=243u b=0
+XRF3 sh_rf2 sh_rf3 vss rppd w=0.5u l=243u b=0
+XRF4 sh_rf3 sh_rf4 vss rppd w=0.5u l=243u b=0
+XRF5 sh_rf4 sh_rf5 vss rppd w=0.5u l=243u b=0
+XRF6 sh_rf5 sh_rf6 vss rppd w=0.5u l=243u b=0
+XRF7 sh_rf6 sh_rf7 vss rppd w=0.5u l=243u b=0
+XRF8 sh_rf7 sh_rf8 vss rppd w=0.5u l=243u b=0
+XRF9 sh_rf8 sh_rf9 vss rppd w=0.5u l=243u b=0
+XRF10 sh_rf9 sh_v1 vss rppd w=0.5u l=243u b=0
+XCF pz sh_v1 cap_cmim w=22u l=22u ; with the resistor's own capacitance, tau 0.82 us (was 1 us); kept, so the gain stays
 XCW1 sh_v1 vss cparasitic c=5f ; 50 um internal route
 
 * stage 2 reference network
@@ -56,27 +56,28 @@ XCW1 sh_v1 vss cparasitic c=5f ; 50 um internal route
 * to vbl where it has vsh. Supply ripple reaches v1 and vref_in alike, and only an exact copy
 * rejects it across the shaper's band: a plain divider with its filter to ground let 1 mV of
 * vdd_in ripple through as 1.9 mV at vsh. At DC it is the 1 : 5 divider that sets the baseline.
-XRD1 vref_in sh_ref2 vss rppd w=1u l=262u b=0 ; R1 copy at a third of R1, for a third of its noise power
-XRD2 sh_ref2 sh_div1 vss rppd w=1u l=262u b=0 ; R2 copy, five units to vbl
-XRD3 sh_div1 sh_div2 vss rppd w=1u l=262u b=0
-XRD4 sh_div2 sh_div3 vss rppd w=1u l=262u b=0
-XRD5 sh_div3 sh_div4 vss rppd w=1u l=262u b=0
-XRD6 sh_div4 vbl vss rppd w=1u l=262u b=0
-XRD7 sh_ref2 sh_div5 vss rppd w=1u l=262u b=0 ; R3 copy
-XRD8 sh_div5 sh_p2 vss rppd w=1u l=262u b=0
+XRD1 vref_in sh_ref2 vss rppd w=1u l=215u b=0 ; R1 copy at a third of R1, for a third of its noise power; scaled with R1
+XRD2 sh_ref2 sh_div1 vss rppd w=1u l=215u b=0 ; R2 copy, five units to vbl
+XRD3 sh_div1 sh_div2 vss rppd w=1u l=215u b=0
+XRD4 sh_div2 sh_div3 vss rppd w=1u l=215u b=0
+XRD5 sh_div3 sh_div4 vss rppd w=1u l=215u b=0
+XRD6 sh_div4 vbl vss rppd w=1u l=215u b=0
+XRD7 sh_ref2 sh_div5 vss rppd w=1u l=215u b=0 ; R3 copy
+XRD8 sh_div5 sh_p2 vss rppd w=1u l=215u b=0
 XC1R sh_ref2 vss cap_cmim w=88.01u l=88.01u ; C1 copy at code 8, three times C1 against a third of R
 XC2R sh_p2 vbl cap_cmim w=34.48u l=34.48u ; C2 copy at code 8, three times C2
 XCWR sh_ref2 vss cparasitic c=5f ; route as XCW2
 
 * stage 2 network, R1 1 unit, R2 5 units, R3 2 units
-XR1 sh_v1 sh_x vss rppd w=0.5u l=393u b=0
-XR2a sh_x sh_r2a vss rppd w=0.5u l=393u b=0
-XR2b sh_r2a sh_r2b vss rppd w=0.5u l=393u b=0
-XR2c sh_r2b sh_r2c vss rppd w=0.5u l=393u b=0
-XR2d sh_r2c sh_r2d vss rppd w=0.5u l=393u b=0
-XR2e sh_r2d vsh vss rppd w=0.5u l=393u b=0
-XR3a sh_x sh_r3 vss rppd w=0.5u l=393u b=0
-XR3b sh_r3 sh_n2 vss rppd w=0.5u l=393u b=0
+* Units of 167k, 0.83 of the former 202k, for 2.0 us peaking at tt; the capacitors and so the gain stay.
+XR1 sh_v1 sh_x vss rppd w=0.5u l=325u b=0
+XR2a sh_x sh_r2a vss rppd w=0.5u l=325u b=0
+XR2b sh_r2a sh_r2b vss rppd w=0.5u l=325u b=0
+XR2c sh_r2b sh_r2c vss rppd w=0.5u l=325u b=0
+XR2d sh_r2c sh_r2d vss rppd w=0.5u l=325u b=0
+XR2e sh_r2d vsh vss rppd w=0.5u l=325u b=0
+XR3a sh_x sh_r3 vss rppd w=0.5u l=325u b=0
+XR3b sh_r3 sh_n2 vss rppd w=0.5u l=325u b=0
 XC1 sh_x vss cap_cmim w=45.02u l=45.02u ; C1 at code 15
 XC2 sh_n2 vsh cap_cmim w=17.37u l=17.37u ; C2 at code 0
 XCW2 sh_x vss cparasitic c=5f ; 50 um internal route

@@ -654,3 +654,52 @@ vref_in swing at ff_hot
    the ripple rows at ff_hot stayed at 0.0202 and 0.0167 fC, and the drawn cell passed DRC, LVS
    and its phase margin.
 
+
+Bandgap diodes on npn13G2
+   The kit's pnpMPA stopped the startup bench at tt and -40 C at 0.537 ms with "timestep too
+   small" where the Banba core turns on within a microsecond, and blocked the whole channel's
+   operating point at ss_cold and ff_hot. Fix: Q1 and Q2 are npn13G2 devices connected as diodes
+   (collector and base on the node, emitter and bn on vss, Nx=1, selft=0), four units against 32
+   as separate instances, so that the model's 10 % area mismatch of each instance averages. With
+   the four-unit Q1 at a quarter of one unit's current density the current fell to 2.221 uA and
+   drifted +3.3 % from -40 to 85 C, so R2 went from 2160 to 1827 um for a flat current and R1 from
+   208 to 211 um for the level: 2.414 uA at 27 C against 2.413 before, +0.07 % from -40 to 85 C,
+   vbl 0.3505 V as before. Thirty seeds of the transistor mismatch alone gave 1.12 % sigma of the
+   current. All eight startup and release cases finish, and the channel deck finds its operating
+   point at tt and ss_cold by dynamic gmin stepping and at ff_hot by source stepping. The earlier
+   trial in which five of six startup cases stopped had the model's self-heating on (selft=1),
+   with which two of six still stop. On a grid of 75 start-ups outside the benches (five
+   temperatures, five supplies, three processes) two stopped with the npn13G2 diodes, at ss, 0 C,
+   3.15 V and at ff, 27 C, 3.6 V, against one with pnpMPA, so a start-up edge that ngspice cannot
+   cross remains possible away from the benches' cases. Vbe at 85 C is 0.544 V, below the model's
+   fitted 0.65 to 0.96 V.
+
+Digital clock in the channel deck, second attempt
+   With the tester's clock as a digital oscillator straight into the logic, as in the trim search,
+   the channel deck at tt stopped at 5.55 us on "timestep too small" with the default 20 ns step
+   limit, and with a 5 ns limit on "time reversal in Icarus Shim VPI" at 26.45 us, after the 2 fC
+   event. The channel deck keeps a pulse clock through 50 Ohm, now with 10 ns edges instead of 1 ns,
+   since ngspice restarts after each corner of a source at a tenth of the gap to the next one. The
+   run at tt took 491 s of CPU against 462 s with 1 ns edges under the same load, so the clock's
+   edges do not set the channel deck's time.
+
+KLU with the npn13G2 bandgap
+   With the new diodes the pulse bench ran with KLU at tt and ss_cold and printed the same figures
+   as the default solver (undershoot 0.3514 against 0.3514 %, hold error 5.789 against 5.788 mV,
+   vref_in swing 0.287 mV in both at ss_cold), in 146 against 155 s of CPU at tt and 152 against
+   209 s at ss_cold, under a load of 8 to 12 runs on 8 cores. The gain is a quarter at most, so
+   no bench takes KLU and the trim search at ss_cold was not compared.
+
+Operating point of the channel deck at ff_hot
+   With the new bandgap the channel deck at ff_hot found its operating point, vsh at 0.424 V, but
+   within 5 us vsh climbed to 0.553 V, disc fired at 2 us, the search ended at code 15 and nothing
+   was held. Copies of the deck cut at 10 us, with static sources in place of the logic, found the
+   cause. The logic drives 0 on every output at the operating point, so the trim DAC sat at code 0;
+   there gmin stepping failed and source stepping handed over a solution whose input was 1.4 nA
+   short, so the charge amplifier's output ramped at 6.7 mV/us and the 20 nA through CPZ pulled
+   stage 1 down by 25 mV, which lifts vsh by 0.13 V. With the operating point solved at code 8
+   and reset high, the logic's own reset state, dynamic gmin stepping converged, every node stayed
+   within 1 uV for 10 us, and code 0 reached from there held vsh at 0.424 V for 20 us. Fix: in the
+   channel deck a switch holds trim3 and reset at vddd until 0.2 us, through 10 kOhm from the
+   logic's bridge. The product's own start from 0 V is the power-up run, which reaches vsh's
+   running level at every corner (the datasheet).

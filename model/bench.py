@@ -1,8 +1,10 @@
 """Model bench: block runs of the front end at one corner, the model fitted to them, and its figures."""
 
 import json
+import atexit
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -18,11 +20,21 @@ HEADER = Path(os.environ["SIGNOFF_HEADER"])
 NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 
+
 CAPACITANCES_PF = (10, 50, 30)      # the last one stays in place for the runs that follow
 STRIP_PF = 30
 EVENTS = ((2e-6, 20.0), (22e-6, 80.0))   # time and nominal charge of the two test events
 FEMTOCOULOMB_STEP = 5e-3             # volts on 200 fF for 1 fC
 SWEEP_NA = 300
+
+
+def record_cpu_time():
+    """CPU time of every ngspice run of this bench, for the CI's time table (tools/bench_time.py)."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (RUN / "cpu_time.txt").write_text(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}\n")
+
+
+atexit.register(record_cpu_time)
 
 
 def test_steps():

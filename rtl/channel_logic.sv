@@ -10,7 +10,7 @@
 // write time-out; hit is high while read holds an amplitude, pileup marks a disc rise during read.
 module channel_logic #(
     parameter int MAJORITY_SAMPLES = 31,    // samples per trim bit, odd
-    parameter int SETTLE_CYCLES    = 2000   // at code 8 before the first sample
+    parameter int SETTLE_CYCLES    = 20000  // 2 ms at code 8 before the first sample, after the recorded power-up
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -7,7 +7,7 @@
 module channel_logic_tb;
 
     channel_logic_cases #(.MAJORITY_SAMPLES(3), .SETTLE_CYCLES(5)) short_search ();
-    channel_logic_cases #(.MAJORITY_SAMPLES(31), .SETTLE_CYCLES(2000)) product_search ();
+    channel_logic_cases #(.MAJORITY_SAMPLES(31), .SETTLE_CYCLES(20000)) product_search ();
 
     initial begin
         wait (short_search.finished && product_search.finished);
@@ -26,7 +26,7 @@ endmodule
 // trial at random places, as noise would near a decision level.
 module channel_logic_cases #(
     parameter int MAJORITY_SAMPLES = 31,
-    parameter int SETTLE_CYCLES    = 2000
+    parameter int SETTLE_CYCLES    = 20000
 );
 
     // I1fC in LSB (20 mV / 2.5 mV)
