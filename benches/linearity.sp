@@ -2,7 +2,6 @@
 .param qfc=2
 
 .include board.inc
-.include shunt.inc
 
 * one event of qfc at 1.5 us, 5 mV per fC into 200 fF
 * The 10 ns edge has a corner every 1 ns, so that the time steps resolve the current into Ctest

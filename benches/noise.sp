@@ -1,5 +1,4 @@
 * noise: equivalent noise charge of strip, charge amplifier and shaper at vsh
-.include shunt.inc
 
 * supplies and bias
 Vdd vdd 0 {vdd}

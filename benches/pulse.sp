@@ -1,7 +1,6 @@
 * pulse: 20 fC from the strip, then 20 fC and 80 fC through Ctest, with 25 and 50 us after them
 
 .include board.inc
-.include shunt.inc
 
 * The strip's own 20 fC at 12 us, a current pulse out of the input of known area (2 uA for 10 ns
 * with 1 ns edges), as a line of known energy gives it in the product. Gain is calibrated on it.

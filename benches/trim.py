@@ -102,8 +102,7 @@ vdone read_done 0 0
 * The logic drives 0 on every output at the operating point, so hold and aout float until the
 * reset reaches the peak detector. A 100 MOhm switch holds each to ground for the operating point
 * only and opens at 0.2 us, long before the search. With 1 TOhm of leakage instead, the operating
-* point failed at ss_hot and ff_hot. A 1 TOhm shunt on every node would also load the drawn input
-* device's 60 gate nodes; the calibration and search decks' shunt (shunt.inc) is 100 times weaker.
+* point failed at ss_hot and ff_hot.
 .model start_switch sw(vt=0.5 vh=0.1 ron=1e8 roff=1e16)
 vstart_hold hold_start 0 pwl 0 1 0.2u 1 0.21u 0
 shold xchan.hold 0 hold_start 0 start_switch
@@ -146,7 +145,7 @@ def threshold_circuit(code):
 def threshold(code, gain_code, guess):
     """Input charge at the threshold of one code, by bisection on the strip pulse in a window of
     WINDOW_FC around the guess, moved by a window where every step fell on one side."""
-    circuit = write_deck(f"threshold{code}", threshold_circuit(code), gain_code, shunt=False).name
+    circuit = write_deck(f"threshold{code}", threshold_circuit(code), gain_code).name
     snapshot = f"threshold{code}.snapshot"
     # ngspice reports the stop as "Too many iterations without convergence"; the resumed runs match
     # uninterrupted ones.
@@ -192,13 +191,10 @@ def threshold(code, gain_code, guess):
     sys.exit(f"the threshold of code {code} lies outside the windows tried")
 
 
-def write_deck(name, body, gain_code, shunt=True):
+def write_deck(name, body, gain_code):
     deck = RUN / f"{name}.sp"
     bits = " ".join(f"gain_bit{bit}={gain_code >> bit & 1}" for bit in range(4))
-    # ngspice crashes on loading a snapshot of a circuit with a shunt, so the threshold decks go
-    # without it.
-    options = f".include {ROOT / 'benches/shunt.inc'}\n" if shunt else ""
-    deck.write_text(f"* trim {name}\n.include {HEADER}\n{options}.include {NETLIST}\n.include {STANDARD_CELLS}\n"
+    deck.write_text(f"* trim {name}\n.include {HEADER}\n.include {NETLIST}\n.include {STANDARD_CELLS}\n"
                     f".param {bits}\n{CHANNEL}\n{body}\n")
     return deck
 

@@ -40,15 +40,30 @@ XSBp aout pd_read_b pd_ina vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u p
 * output selection
 XSGn pd_out write pd_gate vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; charger drive in write
 XSGp pd_out pd_write_b pd_gate vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
-XSOn pd_out read aout vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; buffer output in read
-XSOp pd_out pd_read_b aout vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+XSOn pd_out pd_show aout vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; buffer output in read, after the charger drive opens
+XSOp pd_out pd_show_b aout vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+XPU pd_gate ib_pd vdd vdd sg13_hv_pmos w=0.2u l=4u ng=1 as=0.1p ad=0.1p ps=1.4u pd=1.4u ; 0.25 uA pull-up: once the amplifier sinks less, the charger gate goes to vdd, charger fully off
 XPG pd_gate write vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; charger off outside write
+
+* Write falls on the edge where read rises. Closing the read output together with read let aout's
+* old level pull pd_gate down through the still closed drive switch, the charger at its cap for a
+* few ns (+11 mV at ff_hot). The read output now closes a slow inverter later, opens at once.
+XSHn pd_show_b read vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; slow pull-down delays the read output
+XSHp pd_show_b read vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u ; fast pull-up opens it
+XSHC pd_show_b vss cap_cmim w=6u l=6u ; about 55 fF for the delay
+XSIn pd_show pd_show_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; read output enable
+XSIp pd_show pd_show_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
 
 * charger, one way
 XPDG pd_gate pd_gate vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; diode keeps the write loop single-pole
 XPCH hold pd_gate pd_charge vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; copy of the diode into Ch
 * The amplifier output sits at a rail outside write and dumps into the charger when write
 * closes, so the charge current is capped at 5 uA (2.5 V/us on Ch) to stop hold overshooting.
+* With XPU the charger is off unless the amplifier sinks more than 0.25 uA, so near the peak the
+* loop tracks below the cap and hold meets vsh at under 0.1 uA. Turn-off delay, from hold passing
+* vsh to the end of charge: 137 ns at ff_hot (+2.1 mV), under 30 ns at tt and ss (was 286 ns and
+* +17 mV at ff_hot, 161 ns and +7 mV at tt). XPU's current also stops hold below vsh: 1.5 mV at tt,
+* 5 to 6 mV at ss_cold and ss_hot (peak 2.24 V on a 3.0 V supply).
 XPL pd_charge ib_pd vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=2p ad=2p ps=9u pd=9u ; half the 10 uA bias diode
 XCH hold vss cap_cmim w=36.3u l=36.3u ; Ch 2 pF
 
