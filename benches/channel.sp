@@ -1,6 +1,7 @@
 * channel: whole channel with its logic, power-up, trim search, quiet window, 2 fC and 80 fC events
 
 .include board.inc
+.include shunt.inc
 
 * test pulses: 10 mV (2 fC) at 21 us, 400 mV (80 fC) at 30 us, into 200 fF
 vtest test_src test_return pwl 0 1.0 21u 1.0 21.01u 0.99 30u 0.99 30.01u 0.59
@@ -36,7 +37,8 @@ caout aout 0 2p
 * The logic drives 0 on every output at the operating point, so hold and aout float until the
 * reset reaches the peak detector. A 100 MOhm switch holds each to ground for the operating point
 * only and opens at 0.2 us, long before the search. With 1 TOhm of leakage instead, the operating
-* point failed at ss_hot and ff_hot.
+* point failed at ss_hot and ff_hot. A shunt on every node (rshunt) would also load the drawn
+* input device's 60 gate nodes.
 .model start_switch sw(vt=0.5 vh=0.1 ron=1e8 roff=1e16)
 vstart_hold hold_start 0 pwl 0 1 0.2u 1 0.21u 0
 shold xchan.hold 0 hold_start 0 start_switch

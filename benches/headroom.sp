@@ -8,6 +8,7 @@
 * The device lists are the channel's shaper's (circuits/shaper.spice).
 
 .include board.inc
+.include shunt.inc
 
 vtest test_src test_return 1.0
 rtest test_src test 50

@@ -1,6 +1,7 @@
 * kick: input charge from a discriminator toggle and from each peak detector phase, with no charge
 
 .include board.inc
+.include shunt.inc
 
 * test input at rest
 vtest test_src test_return 1.0

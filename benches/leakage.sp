@@ -1,6 +1,7 @@
 * leakage: baseline at vsh against strip leakage, and the trim-mode threshold at codes 0 and 15
 
 .include board.inc
+.include shunt.inc
 
 * test input at rest
 vtest test_src test_return 1.0

@@ -2,6 +2,7 @@
 .param qfc=2
 
 .include board.inc
+.include shunt.inc
 
 * one event of qfc at 1.5 us, 5 mV per fC into 200 fF
 * The 10 ns edge has a corner every 1 ns, so that the time steps resolve the current into Ctest
@@ -32,7 +33,7 @@ caout aout 0 2p
 cdisc disc 0 5f
 cpeak peak 0 5f
 
-.tran 20n 10.5u
+.tran 20n 9.5u
 .control
 * Only the pulser's step depends on the charge, so every point has the operating point of the first.
 * Each later point alters the step in place and starts its operating point from the last solution,

@@ -1,4 +1,5 @@
 * noise: equivalent noise charge of strip, charge amplifier and shaper at vsh
+.include shunt.inc
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -59,6 +60,12 @@ let strip_charge_fc = abs(qstrip) * 1e15
 set gain_v_e = $&gain_v_e
 echo "gain_mv_fc = $&gain_mv_fc"
 echo "strip_charge_fc = $&strip_charge_fc"
+* peaking from the 99.9 % crossings on either side of the peak
+let level = base + 0.999*(peak - base)
+meas tran top_rise when v(vsh)=$&level rise=1 from=2u to=8u
+meas tran top_fall when v(vsh)=$&level fall=1 from=2u to=8u
+let peaking_us = ((top_rise + top_fall)/2 - 2.005u)*1e6
+echo "peaking_us = $&peaking_us"
 echo "gain_v_per_electron = $&gain_v_e"
 
 * noise at vsh

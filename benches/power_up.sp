@@ -12,6 +12,7 @@ rground vss 0 1
 cstrip in vdd_in_pad 30p
 ileak in 0 1n
 vtestreturn test_return vdd_in_pad pwl 0 0 100u {-vdd}
+.include shunt.inc
 
 * test input at rest, gain code 8
 vtest test_src test_return pwl 0 0 100u 1.0

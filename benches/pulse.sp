@@ -1,15 +1,16 @@
-* pulse: 20 fC from the strip, then 20 fC and 80 fC through Ctest, with 25 and 50 us after them
+* pulse: 20 fC from the strip, then 20 fC and 80 fC through Ctest, 15 us apart, with 30 us after the last
 
 .include board.inc
+.include shunt.inc
 
 * The strip's own 20 fC at 12 us, a current pulse out of the input of known area (2 uA for 10 ns
 * with 1 ns edges), as a line of known energy gives it in the product. Gain is calibrated on it.
 istrip strip 0 pwl 0 0 12u 0 12.001u 2u 12.010u 2u 12.011u 0
 vstrip in strip 0
 
-* 100 mV (20 fC) at 37 us, 400 mV (80 fC) at 62 us, into 200 fF. Each 10 ns edge has a corner
+* 100 mV (20 fC) at 27 us, 400 mV (80 fC) at 42 us, into 200 fF. Each 10 ns edge has a corner
 * every 1 ns, so that the time steps resolve the current into Ctest, whose integral is the charge.
-vtest test_src test_return pwl 0 1.0 37u 1.0 37.001u 0.99 37.002u 0.98 37.003u 0.97 37.004u 0.96 37.005u 0.95 37.006u 0.94 37.007u 0.93 37.008u 0.92 37.009u 0.91 37.010u 0.90 62u 0.9 62.001u 0.86 62.002u 0.82 62.003u 0.78 62.004u 0.74 62.005u 0.70 62.006u 0.66 62.007u 0.62 62.008u 0.58 62.009u 0.54 62.010u 0.50
+vtest test_src test_return pwl 0 1.0 27u 1.0 27.001u 0.99 27.002u 0.98 27.003u 0.97 27.004u 0.96 27.005u 0.95 27.006u 0.94 27.007u 0.93 27.008u 0.92 27.009u 0.91 27.010u 0.90 42u 0.9 42.001u 0.86 42.002u 0.82 42.003u 0.78 42.004u 0.74 42.005u 0.70 42.006u 0.66 42.007u 0.62 42.008u 0.58 42.009u 0.54 42.010u 0.50
 rtest test_src test 50
 
 * peak detector phases as the sequencer gives them, trim code 8
@@ -19,11 +20,11 @@ rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
 rmode 0 trim_mode 1k
-vwrite write_src 0 pwl 0 0 12.3u 0 12.301u {vddd} 15u {vddd} 15.001u 0 62.3u 0 62.301u {vddd} 65u {vddd} 65.001u 0
+vwrite write_src 0 pwl 0 0 12.3u 0 12.301u {vddd} 15u {vddd} 15.001u 0 42.3u 0 42.301u {vddd} 45u {vddd} 45.001u 0
 rwrite write_src write 50
-vread read_src 0 pwl 0 0 15u 0 15.001u {vddd} 22u {vddd} 22.001u 0 65u 0 65.001u {vddd} 72u {vddd} 72.001u 0
+vread read_src 0 pwl 0 0 15u 0 15.001u {vddd} 22u {vddd} 22.001u 0 45u 0 45.001u {vddd} 52u {vddd} 52.001u 0
 rread read_src read 50
-vreset reset_src 0 pwl 0 {vddd} 12.2u {vddd} 12.201u 0 22.1u 0 22.101u {vddd} 62.2u {vddd} 62.201u 0 72.1u 0 72.101u {vddd}
+vreset reset_src 0 pwl 0 {vddd} 12.2u {vddd} 12.201u 0 22.1u 0 22.101u {vddd} 42.2u {vddd} 42.201u 0 52.1u 0 52.101u {vddd}
 rreset reset_src reset 50
 
 * gain code from a calibration event, see the control section
@@ -35,7 +36,7 @@ caout aout 0 2p
 cdisc disc 0 5f
 cpeak peak 0 5f
 
-.tran 20n 112u
+.tran 20n 72u
 .control
 * Calibration: the strip's 20 fC at gain code 8, then the code nearest 20 mV/fC at about 2 % a
 * step (a higher code lowers the gain).
@@ -75,30 +76,30 @@ destroy all
 run
 meas tran baseline avg v(xchan.vsh) from=11u to=12u
 meas tran strip_peak max v(xchan.vsh) from=12u to=20u
-meas tran test_baseline avg v(xchan.vsh) from=36u to=37u
-meas tran test_peak max v(xchan.vsh) from=37u to=45u
-meas tran large_baseline avg v(xchan.vsh) from=61u to=62u
-meas tran large_peak max v(xchan.vsh) from=62u to=70u
+meas tran test_baseline avg v(xchan.vsh) from=26u to=27u
+meas tran test_peak max v(xchan.vsh) from=27u to=35u
+meas tran large_baseline avg v(xchan.vsh) from=41u to=42u
+meas tran large_peak max v(xchan.vsh) from=42u to=50u
 meas tran strip_charge integ i(vstrip) from=11.9u to=13u
-meas tran test_charge integ i(vtest) from=36.9u to=38u
-meas tran large_charge integ i(vtest) from=61.9u to=63u
-meas tran pz_rest avg v(xchan.pz) from=61u to=62u
-meas tran pz_high max v(xchan.pz) from=62u to=63u
-meas tran pz_low min v(xchan.pz) from=62u to=63u
-meas tran out_rest avg v(xchan.out) from=61u to=62u
-meas tran out_step find v(xchan.out) at=63u
+meas tran test_charge integ i(vtest) from=26.9u to=28u
+meas tran large_charge integ i(vtest) from=41.9u to=43u
+meas tran pz_rest avg v(xchan.pz) from=41u to=42u
+meas tran pz_high max v(xchan.pz) from=42u to=43u
+meas tran pz_low min v(xchan.pz) from=42u to=43u
+meas tran out_rest avg v(xchan.out) from=41u to=42u
+meas tran out_step find v(xchan.out) at=43u
 * peak time from the 99.9 % crossings on either side
 let strip_level = baseline + 0.999*(strip_peak - baseline)
 let large_level = large_baseline + 0.999*(large_peak - large_baseline)
 meas tran strip_before when v(xchan.vsh)=$&strip_level rise=1 from=12u to=20u
 meas tran strip_after when v(xchan.vsh)=$&strip_level fall=1 from=12u to=20u
-meas tran large_before when v(xchan.vsh)=$&large_level rise=1 from=62u to=70u
-meas tran large_after when v(xchan.vsh)=$&large_level fall=1 from=62u to=70u
+meas tran large_before when v(xchan.vsh)=$&large_level rise=1 from=42u to=50u
+meas tran large_after when v(xchan.vsh)=$&large_level fall=1 from=42u to=50u
 let peaking_us = ((strip_before + strip_after)/2 - 12.005u)*1e6
 let large_read = (large_before + large_after)/2 + 5u
 meas tran large_held find v(aout) at=$&large_read
-meas tran tail_low min v(xchan.vsh) from=$&large_after to=112u
-let tail_time = 62.005u + 7*peaking_us*1e-6
+meas tran tail_low min v(xchan.vsh) from=$&large_after to=72u
+let tail_time = 42.005u + 7*peaking_us*1e-6
 meas tran tail_level find v(xchan.vsh) at=$&tail_time
 let gain_mv_fc = (strip_peak - baseline)/(strip_charge*1e15)*1e3
 let test_gain_mv_fc = (test_peak - test_baseline)/(test_charge*1e15)*1e3
@@ -118,8 +119,8 @@ let pz_excursion_pct = max(pz_high - pz_rest, pz_rest - pz_low)/(out_step - out_
 print gain_code8_mv_fc gain_code gain_mv_fc test_gain_mv_fc large_gain_mv_fc strip_charge_fc test_charge_fc large_charge_fc
 print peaking_us undershoot_pct tail_7tp_pct hold_error_mv pz_excursion_pct baseline
 * vref_in during the 80 fC event
-meas tran vref_in_high max v(xchan.vref_in) from=61.9u to=70u
-meas tran vref_in_low min v(xchan.vref_in) from=61.9u to=70u
+meas tran vref_in_high max v(xchan.vref_in) from=41.9u to=50u
+meas tran vref_in_low min v(xchan.vref_in) from=41.9u to=50u
 let vref_in_swing_mv = (vref_in_high - vref_in_low)*1e3
 print vref_in_swing_mv
 .endc

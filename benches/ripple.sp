@@ -1,4 +1,5 @@
 * ripple: input charge from a 1 mV, 100 kHz ripple on vdd, then on vdd_in
+.include shunt.inc
 .param on_vdd=1 on_vdd_in=0
 
 * board as in board.inc, with the ripple in series with one supply

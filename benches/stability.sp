@@ -1,4 +1,5 @@
 * stability: loop phase margins of the shaper stages, the peak detector phases, the bias and the vref_in buffer
+.include shunt.inc
 
 * Each loop is opened for AC only by driving the amplifier's reference input with the AC source and
 * reading the fed-back input: T = v(feedback) / (v(reference) - v(feedback)), taken at the operating point.

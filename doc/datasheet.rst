@@ -266,7 +266,9 @@ Threshold trim
 --------------
 
 With no charge at the input, a rise of trim_start makes the logic hold code 8 with the 1 fC
-current on for 200 us while the baseline settles, then set the four trim bits from the top. For
+current on for 2 ms while the channel settles, then set the four trim bits from the top. The wait
+follows the power-up run below: after the supplies rise, vsh needs up to about 1.2 ms to come within
+1 mV of its running level. For
 each bit it applies the trial code, takes 31 samples of disc 4 us apart in trim mode, and keeps the
 bit if most of them are high. In trim mode the threshold lies half an LSB below the code, so the
 search ends on the code nearest the baseline. trim_done rises at the end, and trim_limit with it
@@ -293,23 +295,6 @@ ss_cold    17.76 mV/fC         2     20.25       2.80 us
 ss_hot     17.69 mV/fC         2     20.20       3.00 us
 ff_hot     21.84 mV/fC         13    19.84       1.91 us
 =========  ==================  ====  ==========  ==========
-
-The folded-cascode shaper, not in the channel, carries the same trim at three times the capacitance. In
-its own bench behind the extracted charge amplifier (``make shaper-folded``, schematic shaper) it gave:
-
-=========  ============  ============  ============  ============
-code       tt            ss_cold       ss_hot        ff_hot
-=========  ============  ============  ============  ============
-0          23.79         21.63         21.52         26.43
-4          21.68         19.72         19.62         24.08
-8          19.92         18.12         18.03         22.13
-12         18.43         16.77         16.69         20.47
-15         17.44         no run        15.80         19.37
-peaking    2.08-2.11 us  2.48-2.51 us  2.57-2.60 us  1.73-1.75 us
-=========  ============  ============  ============  ============
-
-Gains are in mV/fC per input charge. At ss_cold code 15 went to ngspice's transient fallback and
-gave no figure.
 
 Baseline against leakage
 ------------------------

@@ -303,7 +303,11 @@ Back end noise of the channel's shaper
    171.3 and 231.0 e, ENC 331.0, 377.9 and 368.8 e). The back end still misses 150 e at ss_hot and
    ff_hot, where stage 2's network (R3 and R1), its input pair and the beta multiplier's master
    diode lead. Stage 2's own network at a third of R would need stage 1's output stage to drive
-   three times the current, and was not tried.
+   three times the current, and was not tried. Fourth attempt, on the shaper at 2.0 us peaking:
+   stage 2's network and its copy at half their resistance and twice their capacitance gave
+   136.5 e at tt and 159.4 e at ss_hot (148.6 and 173.4 e before), still over 150 e at ss_hot and
+   at twice stage 2's capacitor area, so it was not taken in. The back end stays open at ss_hot and
+   ff_hot.
 
 Folded-cascode shaper's operating point in the channel
    With the folded-cascode shaper in the channel the pulse bench found its operating point at tt
@@ -703,3 +707,52 @@ Operating point of the channel deck at ff_hot
    channel deck a switch holds trim3 and reset at vddd until 0.2 us, through 10 kOhm from the
    logic's bridge. The product's own start from 0 V is the power-up run, which reaches vsh's
    running level at every corner (the datasheet).
+
+Peaking at 2.34 us
+   The shaper peaked at 2.34 us at tt against 2.0 us within 5 %. About 0.4 us of the peaking, the
+   charge amplifier's rise and the amplifiers' delays, does not scale with RC, so the ratio 2.0/2.34
+   (0.855) gave 2.057 us. Fix: the time-constant resistors alone (stage 1's Rf, stage 2's R1, R2,
+   R3 and their copy) at 0.826 of their length, the capacitors and the nulling resistors as they
+   were, which gave 1.999 us at tt with the gain per test charge at code 8 moving from 19.59 to
+   19.30 mV/fC. The leakage's baseline through Rf fell from 75 to 62.5 mV per nA at tt, so Ishift
+   went from 29 to 24 units, the baseline less one LSB, and the channel bench at tt still trims to
+   code 8. The quicker tail uncovered the peak detector's read-end kick in the undershoot figure:
+   when read ends, the input switch puts the amplifier's input gates, still at the held level,
+   back on vsh, a 168 mV spike and a 6 mV dip at tt, which sets the undershoot at 0.81 to 0.82 %
+   at the slow corners (0.35 % before). The row holds, and the kick is not mended.
+
+Held amplitude above the peak
+   The held 80 fC amplitude was 9.7 mV high at tt and 17.2 mV at ff_hot, and most of it came after
+   the peak. Write falls on the edge where read rises, so the read output switch joined the
+   amplifier's output to aout, still at the last event's 0.83 V, while the drive switch was still
+   closed. The charger's gate fell from 3.58 to 1.55 V at ff_hot and the charger ran at its cap for
+   a few ns (11 mV). The rest was the charger trickling on after the peak, since with a diode load
+   it turns off only with the amplifier's output within 0.2 V of vdd, where the gain is gone. Fix:
+   the read output closes one slow inverter after read rises and opens at once, and 0.25 uA
+   pulls the charger's gate up, so the charger is off unless the amplifier sinks more than that.
+   The turn-off delay from hold passing vsh fell from 286 to 137 ns at ff_hot and under 20 ns at
+   tt, and the hold error to 1.5 mV at tt and 2.4 mV at ff_hot. A first cut with NOR and NAND gating
+   gave the same figures but the pulse bench at ss_hot then found no operating point (with the
+   pnpMPA bandgap), so it was not kept. At ss_cold and ss_hot hold stops 5.1 and 5.7 mV below the
+   peak: the same pull-up sets an offset of its current over the amplifier's transconductance,
+   which is lower at the slow corners. Ch's reset level was left at vbl, since with the pull-up
+   the charge current below the cap no longer depends on where Ch starts. The hold goal of 3 mV
+   stays unmet at the slow corners.
+
+Rescues kept
+   gmin of 1e-11 S in the spice options and a 1e14 Ohm shunt on every node of the whole-channel
+   benches had come in to rescue operating points and transients that the pnpMPA bandgap stopped.
+   With the npn13G2 diodes the noise and model benches at tt gave the same figures without both
+   (ENC 331.56 against 331.63 e, peak error 0.9897 against 0.9898 %), and the pulse and channel
+   benches at ss_hot found their operating points, so both were taken out. The clean-clone CI run
+   of 4dab69a then stopped three of its 85 runs: the linearity bench at ss_hot on "timestep too
+   small" in the bandgap's Q1 at 4.3 us of its 90 fC point, the search of trim sample 17, whose
+   operating point and transient operating point both failed in Q1, and the model bench at ff_hot,
+   whose gmin and source stepping failed and whose transient operating point ran into the
+   20-minute time-out. The model bench at ff_hot found its operating point with either rescue on
+   its own (peak error 0.372 % in both). With both back, the pulse bench at ss_hot found no
+   operating point (gmin, source stepping and the transient operating point failed, the last in
+   Q1). Copies of that deck converged at once with the default gmin and the shunt, and failed with
+   gmin at 1e-11 S and no shunt, and with noopiter, a nodeset on the bandgap's diode nodes or more
+   iterations. Fix: the shunt is back, gmin stays at its default, and the spice options name the
+   runs. pivtol stays, for the extracted charge amplifier's resistor bodies.

@@ -190,20 +190,17 @@ test that is not built yet; such items stand in the pending list.
        instead of nodesets, and hold and aout get a start switch instead of 1 TOhm (see the
        design failures).
      - Every CI transient at every corner. The startup bench, without the nodeset, shows the
-       cores starting by themselves. The cause is how ngspice steps the kit's pnpMPA: a deck that
-       stops finishes with irb taken out of a copy of the model (design failures). The kit's
-       model is not changed. Open: the runs it stops, in signoff/pending.
+       cores starting by themselves. The cause was how ngspice steps the kit's pnpMPA, and the
+       bandgap's diodes are now npn13G2 (R42). The shunt has been taken out again (Revision 3).
    * - R30
      - Shaper stage 1's nMOS pair left saturation hot (-0.12 V at ff_hot), and the folded-cascode
        shaper that held there was kept off main and lost.
      - high
-     - A folded-cascode shaper (nMOS pairs, own reference buffer, class-A output, 4-bit gain trim
-       on C1 and C2) is on main as its own cell. It is not in the channel yet: with it the
-       channel's operating point ends in NaN at ss_cold and on the transient fallback at ff_hot,
-       after four recorded attempts (see the design failures). In its own bench every code runs
-       at tt, ss_hot and ff_hot. The channel's shaper holds at ff_hot with wider stage 1 loads
-       instead (R14).
-     - make shaper-folded (gain, peaking and baseline at five codes), the headroom bench.
+     - A folded-cascode shaper was rebuilt on main as a cell of its own, but with it the channel's
+       operating point ended in NaN at ss_cold (design failures). The channel's two-stage shaper
+       holds at ff_hot with wider stage 1 loads (R14), and Revision 3 took the folded-cascode cell
+       and its bench out of the product.
+     - Linearity and range rows at ff_hot. The headroom bench.
    * - R31
      - Matrix factorisation, not the circuit, set CI time: 130 s against 16.6 s for 11 us idle.
      - high
@@ -253,14 +250,15 @@ test that is not built yet; such items stand in the pending list.
    * - R37
      - Stage 2's output cannot sit at the baseline as a folded-cascode output.
      - high
-     - The folded-cascode shaper ends in a class-A output with one nMOS under vsh.
-     - To come with that shaper in the channel (headroom bench at vsh 0.33 and 2.2 V).
+     - The folded-cascode shaper left the product (Revision 3). The channel's stage 2 drives vsh
+       from a class-A output, which sits at the baseline at every corner.
+     - Range and linearity rows at every corner.
    * - R38
      - The stage 1 reference buffer's offset reaches vsh five times over.
      - medium
-     - In the folded-cascode shaper the same buffer drives stage 1's reference and the top of
-       stage 2's copy network.
-     - To come with that shaper in the channel (baseline spread over the trim samples).
+     - Went with the folded-cascode shaper. In the channel's shaper vref_in feeds stage 1 and the
+       copy network directly, and the offset enters the baseline that the trim takes out.
+     - The trim row over 20 mismatch samples.
    * - R39
      - KLU was to be compared where it agrees anyway.
      - medium
@@ -281,6 +279,77 @@ test that is not built yet; such items stand in the pending list.
      - The undershoot is the signed minimum of vsh less its baseline from the 80 fC peak onward,
        listed as printed, and the tail seven peaking times after the event is printed beside it.
      - Undershoot row. The planted missing Mpz copy moves it.
+   * - R42
+     - The bandgap's pnpMPA stopped the startup bench at tt and -40 C and a power-up at 49 us, and
+       blocked the whole channel's operating point at ss_cold and ff_hot and one trim sample.
+     - high
+     - Q1 and Q2 are npn13G2 diodes (Nx=1, selft=0), four units against 32, with R1 at 211 um and
+       R2 at 1827 um for 2.414 uA at 27 C and +0.07 % from -40 to 85 C, RV unchanged.
+     - Startup and release rows at all eight cases, the channel bench at every corner, the trim
+       row over 20 samples.
+   * - R43
+     - A failed operating point cost the CI 23 minutes at ff_hot.
+     - high
+     - R42, and the channel deck's operating point solved at the logic's reset state (code 8,
+       reset high), where dynamic gmin stepping converges.
+     - The channel bench at every corner. The time of each bench, printed by the CI run
+       (tools/bench_time.py) and stated in the README.
+   * - R44
+     - The held 80 fC amplitude was 66 mV above the shaped peak at ff_hot.
+     - high
+     - The read output closes a slow inverter after read, so aout's old level no longer reaches the
+       charger's gate, and 0.25 uA pulls that gate up, so the charger is off once the amplifier
+       stops sinking.
+     - Linearity row on the hold capacitor and the pulse bench's hold error at every corner.
+   * - R45
+     - The peaking was 2.34 us at tt, and the ENC row is stated at 2 us.
+     - medium
+     - The time-constant resistors at 0.826 of their length (0.4 us of the peaking does not scale
+       with RC).
+     - Peaking at tt in the pulse bench, printed beside the gain, and in the model bench beside
+       ENC.
+   * - R46
+     - The spec took 14,400 CPU-seconds.
+     - high
+     - The channel deck on a 37 us timeline and solved where Newton converges, the trim thresholds
+       in a window of 0.64 fC around the expected charge with each run stopped when disc fires,
+       the search cut at 18 us, the linearity points on one operating point.
+     - The README's CI time and each bench's time.
+   * - R47
+     - The whole channel needs over a millisecond to power up.
+     - medium
+     - Recorded: the whole channel on a 100 us ramp with 1 nA and a search after the wait, at the
+       four corners.
+     - ``make power-up`` (the datasheet).
+   * - R48
+     - The npn13G2 diodes' 10 % area mismatch scales the step that the search cannot trim.
+     - high
+     - Four units against 32, each an instance of its own: 1.12 % sigma of the current over 30
+       seeds of the diodes' mismatch. The current's mismatch is in the 20 trim samples.
+     - The trim row over 20 samples.
+   * - R49
+     - Scaling the shaper's resistors moves the leakage baseline away from Ishift.
+     - medium
+     - Ishift at 24 units, the new baseline of 62.5 mV per nA less one LSB, which keeps the balance
+       code near 8 at tt.
+     - The channel bench's trim code at every corner and the trim row.
+   * - R50
+     - The product's search would run before the channel settles after power-up.
+     - medium
+     - SETTLE_CYCLES is 20000, 2 ms at 10 MHz, against the recorded settling of vsh.
+     - ``make power-up``, which searches after the wait. The logic bench with the product's
+       parameters.
+   * - R51
+     - 9,000 CPU-seconds of spec do not fit 30 minutes with the faults.
+     - medium
+     - As R46.
+     - The README's CI time and each bench's time.
+   * - R52
+     - A charger cut at the crossing alone cannot reach 3 mV.
+     - low
+     - The pull-up lowers the charge current near the peak below the cap, so the charge stops
+       within 137 ns at ff_hot and 20 ns at tt of hold passing vsh. Ch still resets to vbl.
+     - The pulse bench's hold error at every corner (stretch).
    * - Case 1
      - The hold capacitor floated while the channel waited for an event.
      - high

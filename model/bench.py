@@ -56,6 +56,7 @@ def test_steps():
 # with the peak detector in reset.
 DECK = """* model: front-end block runs at one corner
 .include {header}
+.include {root}/benches/shunt.inc
 .include {netlist}
 .include {root}/benches/board.inc
 

@@ -6,14 +6,13 @@ A dual-cascode charge amplifier integrates the strip's charge on a 300 fF MIM ca
 continuously by a MOS device. Ten copies of that device and a 3 pF MIM capacitor cancel the reset pole and
 feed a CR-RC2 shaper (2 us peaking, 20 mV/fC). A leading-edge discriminator with a 4-bit threshold trim
 fires at 1 fC, and a two-phase peak detector holds the amplitude on 2 pF. A beta multiplier and a bandgap
-current bias the channel. 1.2 V logic runs the trim search and the peak detector's phases.
+current on npn13G2 diodes bias the channel. 1.2 V logic runs the trim search and the peak detector's phases.
 
 The input pMOS takes its source from its own supply pin, vdd_in, which carries no switched current, and the
 strip's capacitance and the test pulser return to that supply on the board side of its pad. Ctest turns
 each mV between the pulser's return and vdd_in into 0.2 fC at the input. A 4-bit gain code moves pieces of
 the shaper's stage 2 C1 and C2 against each other, and the benches calibrate it on a known charge at the
-input. The folded-cascode shaper meant for the hot corners is a cell of its own
-(circuits/shaper_folded_cascode.spice), not yet in the channel.
+input.
 
 The dual cascode follows "Front-End ASIC for a Silicon Compton Telescope", Section II: a second cascode MD
 carries the full input current at about a third of the input width, so that the input pMOS's drain
@@ -50,7 +49,7 @@ cancellation.
 | vss | ground | 0 V | common return |
 
 The logic (rtl/channel_logic.sv) decides each trim bit by the majority of MAJORITY_SAMPLES rising trips,
-4 us apart (31 in the product, about 0.7 ms with the 200 us settling wait of SETTLE_CYCLES), holds the
+4 us apart (31 in the product, about 2.5 ms with the 2 ms settling wait of SETTLE_CYCLES), holds the
 peak detector in reset while it waits for an event, and on trim_start drops trim_done and idles the
 sequencer until the new search ends. The transistor benches run it with one sample and no settling wait,
 because ngspice's devices are silent in a transient.
@@ -146,10 +145,9 @@ It also needs KLayout (for the layout), and OpenROAD, Yosys and the OpenROAD flo
 the logic's flow in doc/flow.rst), which the machine image provides like ngspice and Icarus.
 Four targets run outside CI and their results are recorded in doc/: `make undershoot-mismatch` runs the
 pulse bench over 20 mismatch samples at ss_cold, `make leakage-sweep` the baseline against strip leakage
-from 0 to 2 nA at every corner, `make power-up` the channel's start from 0 V with no strip leakage at
-ss_cold and ff_hot, and `make crossings` each block's shortest bench at four crossed corners
-(benches/crossings.toml). `make shaper-folded` runs the folded-cascode shaper behind the charge amplifier at
-five gain codes and every corner.
+from 0 to 2 nA at every corner, `make power-up` the whole channel's start from 0 V with 1 nA and a trim
+search after the settling wait at every corner, and `make crossings` each block's shortest bench at four
+crossed corners (benches/crossings.toml).
 
 ## Sign-off
 
@@ -162,9 +160,10 @@ with its best figure and reason.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block (csa, shaper, discriminator, trim_dac, peak_detector, bias, level_up, level_down), channel.spice, which joins them and holds the wire loads between blocks, and the folded-cascode shaper that is not in the channel yet |
+| circuits/ | one SPICE subcircuit a block (csa, shaper, discriminator, trim_dac, peak_detector, bias, level_up, level_down), and channel.spice, which joins them and holds the wire loads between blocks |
 | layout/ | klayout.db script that draws the charge amplifier (`make layout` writes build/layout/csa.gds), and its picture |
-| benches/ | plain ngspice decks, one a bench of a configuration in `signoff/`, the board they share (board.inc, gain_code.inc, shunt.inc), the trim bench and the measurement steps |
+| benches/ | plain ngspice decks, one a bench of a configuration in `signoff/`, the board they share (board.inc, gain_code.inc), the trim bench and the measurement steps |
+| tools/ | bench_time.py, which the CI run uses to print the time of each bench from its run folders |
 | rtl/, tb/ | the trim search and event sequencer in SystemVerilog, its d_cosim wrapper, and its Icarus bench |
 | flow/ | the logic's flow: its OpenROAD flow configuration, constraints and timing script (`make flow`) |
 | model/ | the channel model and its bench (doc/model.rst), and the measurement code (nonlinearity, linear range, noise by device, pulse peaks) |
@@ -186,7 +185,8 @@ Every MOS carries its junction areas and perimeters for 0.5 um source and drain 
 The channel bench runs the logic in ngspice's d_cosim under Icarus (`make cosim` builds it from source).
 The logic's outputs reach the level shifters through the kit's sg13g2_buf_1 cells. Because the logic drives 0
 on every output at the operating point, which leaves the hold capacitor and aout without a DC path, that
-bench and the trim bench hold each to ground through 100 MOhm until 0.2 us.
+bench and the trim bench hold each to ground through 100 MOhm until 0.2 us. The channel bench also holds
+trim3 and reset high until then, so that its operating point is solved at the logic's reset state.
 
 Every bench feeds vdd, vdd_in and vddd through their own 2 Ohm pads and returns vss through 1 Ohm
 (benches/board.inc). The pulse, trim and noise benches take the gain per charge at the input from a current
