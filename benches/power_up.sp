@@ -13,6 +13,9 @@ cstrip in vdd_in_pad 30p
 ileak in 0 1n
 vtestreturn test_return vdd_in_pad pwl 0 0 100u {-vdd}
 .include shunt.inc
+* With ngspice's default gmin the ramp at ss_cold stopped at 66.6 us on "timestep too small" in the
+* bandgap's Q1; with 1e-11 S every corner ran (make power-up on the tree of b1d7812).
+.option gmin=1e-11
 
 * test input at rest, gain code 8
 vtest test_src test_return pwl 0 0 100u 1.0

@@ -2,15 +2,13 @@
 
 A 20 fC current pulse out of the strip at gain code 8 gives the gain per input charge, as the
 product calibrates on a line of known energy, and the gain code nearest 20 mV/fC is used from then
-on. The search then runs in d_cosim in the same deck, from the same operating point, once the logic
-leaves reset. The thresholds are then found with the code held by static sources, for the trimmed
-code to 0.01 fC and for code 8, a printed figure, to 0.04 fC, by bisection on the charge of the
-strip pulse, which is the charge at the input. The runs of one code differ only after the pulse at
+on. The search runs in d_cosim from the operating point. The thresholds are then found with the
+code held by static sources, for the trimmed code to 0.01 fC and for code 8, a printed figure, to
+0.04 fC, by bisection on the charge of the strip pulse, which is the charge at the input. The runs of one code differ only after the pulse at
 1 us, so each resumes from a snapshot taken at 0.9 us, after a single operating point. Every deck
 has its devices in the same order, so that all draw the same mismatch sample."""
 
 import atexit
-import math
 import os
 import re
 import resource
@@ -23,9 +21,9 @@ RUN = Path(os.environ["SIGNOFF_DIR"])
 HEADER = Path(os.environ["SIGNOFF_HEADER"])
 NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-BISECTION_STEPS = 6                 # 0.64 fC / 64, 0.01 fC
-UNTRIMMED_STEPS = 4                 # 0.04 fC for the untrimmed threshold
-WINDOW_FC = 0.64                    # five LSB of the trim
+RESOLUTION_FC = 0.01                # trimmed threshold
+UNTRIMMED_RESOLUTION_FC = 0.04      # untrimmed threshold, a printed figure
+BRACKET_FC = 0.32                   # first step from the guess, between two and three LSB
 LSB_FC = 0.125                      # 2.5 mV at 20 mV/fC
 LOWEST_FC, HIGHEST_FC = 0.0, 4.0
 LOGIC_HALF = 0.55
@@ -76,20 +74,29 @@ xbufs reset reset_l vddd 0 sg13g2_buf_1
 STATIC_LOGIC = [*(f"vbit{bit} trim{bit}_l 0 {{c{bit}*vddd}}" for bit in range(4)),
                 "vmode mode_l 0 0", "vwrite write_l 0 0", "vread read_l 0 0", "vreset reset_l 0 {vddd}"]
 
-# The calibration runs in the search deck, before the logic leaves reset, in which it holds code 8,
-# I1fC on and the peak detector in reset, so both share one operating point. The gain code found is
-# written to the gain sources at 4.6 us, past the peak at every corner and 1.9 us before the search
-# starts.
-SEARCH = f"istrip strip 0 pwl {strip_pulse(20)}\n" + """* The tester's 10 MHz clock is a digital oscillator straight into the logic, which takes the search
+CALIBRATION = "\n".join([
+    ".param c3=1 c2=0 c1=0 c0=0",
+    f"istrip strip 0 pwl {strip_pulse(20)}",
+    *STATIC_LOGIC,
+    ".tran 20n 6u", ".control", "run",
+    "meas tran base avg v(xchan.vsh) from=0.5u to=1u",
+    "meas tran top max v(xchan.vsh) from=1u to=6u",
+    "meas tran injected integ i(vstrip) from=0.95u to=2u",
+    "let gain = (top - base)/(injected*1e15)*1e3",
+    'echo "calibration_gain $&gain"', ".endc", ".end"])
+
+SEARCH = """
+istrip strip 0 0
+* The tester's 10 MHz clock is a digital oscillator straight into the logic, which takes the search
 * from about 5 to 2 minutes against a pulse source with 1 ns edges. The time step is held to 5 ns:
 * with 10 or 20 ns the search stopped at a clock edge on "timestep too small".
 vclock_control clock_control 0 0
 aclock clock_control clk_d tester_clock
 .model tester_clock d_osc(cntl_array=[-1 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
-vrst rst_src 0 pwl 0 0 6u 0 6.001u {vddd}
+vrst rst_src 0 pwl 0 0 1u 0 1.001u {vddd}
 rrst rst_src rst_n 50
 crst rst_n 0 10f
-vstart start_src 0 pwl 0 0 6.5u 0 6.501u {vddd} 6.8u {vddd} 6.801u 0
+vstart start_src 0 pwl 0 0 1.5u 0 1.501u {vddd} 1.8u {vddd} 1.801u 0
 rstart start_src trim_start 50
 cstart trim_start 0 10f
 vdone read_done 0 0
@@ -110,42 +117,16 @@ alogic [read_done_d peak_d disc_d trim_start_d rst_n_d clk_d]
 .model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=1n t_fall=1n)
 abridge_out [pileup_d hit_d trim_limit_d trim_done_d reset_d read_d write_d trim_mode_d trim3_d trim2_d trim1_d trim0_d]
 + [pileup hit trim_limit trim_done reset_l read_l write_l mode_l trim3_l trim2_l trim1_l trim0_l] to_analog
-* The four bits take 16 us from trim_start at 6.5 us, so the search is over by 22.6 us.
-.tran 20n 23u 0 5n
+* The four bits take 16 us from trim_start at 1.5 us, so the search is over by 17.6 us.
+.tran 20n 18u 0 5n
 .control
-stop when time > 4.6u
 run
-meas tran base avg v(xchan.vsh) from=0.5u to=1u
-meas tran top max v(xchan.vsh) from=1u to=4.6u
-meas tran injected integ i(vstrip) from=0.95u to=2u
-let gain = (top - base)/(injected*1e15)*1e3
-let gain_code = 8 + floor((gain/20 - 1)/0.02 + 0.5)
-if gain_code > 15
-  let gain_code = 15
-end
-if gain_code < 0
-  let gain_code = 0
-end
-let high = v(vddd_pad)[length(time) - 1]
-let level3 = floor(gain_code/8)*high
-let level2 = (floor(gain_code/4) - 2*floor(gain_code/8))*high
-let level1 = (floor(gain_code/2) - 2*floor(gain_code/4))*high
-let level0 = (gain_code - 2*floor(gain_code/2))*high
-alter vgain3 dc = $&level3
-alter vgain2 dc = $&level2
-alter vgain1 dc = $&level1
-alter vgain0 dc = $&level0
-echo "calibration_gain $&gain"
-echo "calibrated_code $&gain_code"
-* The stop condition stays set until it is deleted.
-delete all
-resume
 meas tran done_at when v(trim_done)=0.55 rise=1
-meas tran done_end find v(trim_done) at=22.95u
-meas tran bit3 find v(trim3) at=22.95u
-meas tran bit2 find v(trim2) at=22.95u
-meas tran bit1 find v(trim1) at=22.95u
-meas tran bit0 find v(trim0) at=22.95u
+meas tran done_end find v(trim_done) at=17.95u
+meas tran bit3 find v(trim3) at=17.95u
+meas tran bit2 find v(trim2) at=17.95u
+meas tran bit1 find v(trim1) at=17.95u
+meas tran bit0 find v(trim0) at=17.95u
 let code = (bit3 gt 0.55)*8 + (bit2 gt 0.55)*4 + (bit1 gt 0.55)*2 + (bit0 gt 0.55)
 if done_end gt 0.55
   echo "searched_code $&code"
@@ -163,9 +144,9 @@ def threshold_circuit(code):
                       *STATIC_LOGIC, ".tran 20n 4u", ".end"])
 
 
-def threshold(code, gain_code, guess, steps=BISECTION_STEPS):
-    """Input charge at the threshold of one code, by bisection on the strip pulse in a window of
-    WINDOW_FC around the guess, moved by a window where every step fell on one side."""
+def threshold(code, gain_code, guess, resolution=RESOLUTION_FC):
+    """Input charge at the threshold of one code: from the guess, steps of BRACKET_FC until one
+    charge fires disc and another does not, then bisection between them to the resolution."""
     circuit = write_deck(f"threshold{code}", threshold_circuit(code), gain_code, shunt=False).name
     snapshot = f"threshold{code}.snapshot"
     # ngspice reports the stop as "Too many iterations without convergence"; the resumed runs match
@@ -187,29 +168,32 @@ def threshold(code, gain_code, guess, steps=BISECTION_STEPS):
             sys.exit(f"the threshold run {name} of code {code} printed no figures")
         return float(measured["disc_max"]) > LOGIC_HALF, float(measured["injected"]) * 1e15 / charge
 
-    low = max(LOWEST_FC, guess - WINDOW_FC / 2)
-    for window in range(1, 8):
-        high = low + WINDOW_FC
-        bottom, top, fired, quiet = low, high, False, False
-        for index in range(1, steps + 1):
-            middle = (low + high) / 2
-            above, ratio = step(f"window{window}_step{index}", middle)
-            if above:
-                high, fired = middle, True
-            else:
-                low, quiet = middle, True
-        if fired and quiet:
-            return (low + high) / 2 * ratio
-        # The threshold may lie within a step of the window's edge, so the next window overlaps it.
-        if not quiet and bottom <= LOWEST_FC:
-            print(f"note: code {code} fires on the least charge tried, {middle:.3f} fC")
-            return LOWEST_FC
-        if not fired and top >= HIGHEST_FC:
-            print(f"note: code {code} does not fire on the most charge tried, {middle:.3f} fC")
-            return HIGHEST_FC
-        overlap = WINDOW_FC / 2 ** steps
-        low = max(LOWEST_FC, bottom - WINDOW_FC + overlap) if fired else min(top - overlap, HIGHEST_FC - WINDOW_FC)
-    sys.exit(f"the threshold of code {code} lies outside the windows tried")
+    quiet, fires, ratio, index = None, None, 1.0, 0
+    charge = min(max(guess, LOWEST_FC), HIGHEST_FC)
+    while quiet is None or fires is None:
+        index += 1
+        above, ratio = step(f"bracket{index}", charge)
+        if above:
+            fires = charge
+            if charge <= LOWEST_FC:
+                print(f"note: code {code} fires on the least charge tried, {charge:.3f} fC")
+                return LOWEST_FC
+            charge = max(LOWEST_FC, charge - BRACKET_FC)
+        else:
+            quiet = charge
+            if charge >= HIGHEST_FC:
+                print(f"note: code {code} does not fire on the most charge tried, {charge:.3f} fC")
+                return HIGHEST_FC
+            charge = min(HIGHEST_FC, charge + BRACKET_FC)
+    while fires - quiet > resolution * 1.0001:
+        index += 1
+        middle = (quiet + fires) / 2
+        above, ratio = step(f"bisection{index}", middle)
+        if above:
+            fires = middle
+        else:
+            quiet = middle
+    return (quiet + fires) / 2 * ratio
 
 
 def write_deck(name, body, gain_code, shunt=True):
@@ -248,24 +232,19 @@ def main():
     logic = RUN / "channel_logic.vvp"
     logic.unlink(missing_ok=True)
     logic.symlink_to(ROOT / "build/logic/channel_logic.vvp")
-    text = simulate("search", SEARCH, CALIBRATION_CODE)
-    calibration = re.search(r"(?m)^calibration_gain\s+(\S+)", text)
-    calibrated = re.search(r"(?m)^calibrated_code\s+(\S+)", text)
-    if not calibration or not calibrated:
+    calibration = re.search(r"(?m)^calibration_gain\s+(\S+)", simulate("calibration", CALIBRATION, CALIBRATION_CODE))
+    if not calibration:
         sys.exit("the calibration printed no gain")
     calibration_gain = float(calibration[1])
-    gain_code = int(round(float(calibrated[1])))
-    expected = min(GAIN_CODES - 1, max(0, CALIBRATION_CODE + math.floor((calibration_gain / 20 - 1) / GAIN_STEP + 0.5)))
-    if gain_code != expected:
-        sys.exit(f"the search deck chose gain code {gain_code} for {calibration_gain} mV/fC, not {expected}")
-    found = re.search(r"(?m)^searched_code\s+(\S+)", text)
+    gain_code = min(GAIN_CODES - 1, max(0, CALIBRATION_CODE + round((calibration_gain / 20 - 1) / GAIN_STEP)))
+    found = re.search(r"(?m)^searched_code\s+(\S+)", simulate("search", SEARCH, gain_code))
     if not found:
         sys.exit("the search printed no code")
     code = int(round(float(found[1])))
-    # A higher code raises the threshold by about an LSB, which places the window of code 8.
+    # A higher code raises the threshold by about an LSB, which places the guess for code 8.
     thresholds = {code: threshold(code, gain_code, 1.0)}
     if code != 8:
-        thresholds[8] = threshold(8, gain_code, thresholds[code] + (8 - code) * LSB_FC, UNTRIMMED_STEPS)
+        thresholds[8] = threshold(8, gain_code, thresholds[code] + (8 - code) * LSB_FC, UNTRIMMED_RESOLUTION_FC)
     print(f"gain_code{CALIBRATION_CODE}_mv_fc = {calibration_gain:.3f}")
     print(f"gain_code = {gain_code}")
     print(f"trim_code = {code}")

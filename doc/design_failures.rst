@@ -756,3 +756,16 @@ Rescues kept
    gmin at 1e-11 S and no shunt, and with noopiter, a nodeset on the bandgap's diode nodes or more
    iterations. Fix: the shunt is back, gmin stays at its default, and the spice options name the
    runs. pivtol stays, for the extracted charge amplifier's resistor bodies.
+
+Calibration merged into the trim search
+   To save the trim bench one operating point a sample, the 20 fC calibration pulse was put at
+   the start of the search deck, with the calibrated gain code written at 4.6 us and the search
+   started at 6.5 us. In the clean-clone CI run of b1d7812 twelve of the 20 samples then ended on
+   code 8 and eight of them missed the threshold row, by up to 0.885 fC, where the run before, with separate
+   decks, gave codes 1 to 12 and at most 0.075 fC. The search decided on a baseline that the
+   calibration event still moved: the charge amplifier's output decays through its reset device
+   far more slowly than vsh returns, and the trim resolves half a millivolt. The calibration is
+   back in its own deck. In the same run sample 14 stopped when its threshold lay within a step of
+   the edge of the bisection window, which moved back and forth; the thresholds are now found by
+   stepping 0.32 fC from the expected charge until one charge fires disc and one does not, then by
+   bisection between the two.
