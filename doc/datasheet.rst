@@ -93,10 +93,10 @@ Every bench feeds each supply through its own 2 Ohm pad and returns vss through 
 Results
 -------
 
-The figures come from ``signoff run signoff/channel.toml`` on commit db03bcf, run before the CI run of
-536bca6, which changes only the pending list. Transistor figures are from the schematics of every block but
-the charge amplifier, which is extracted from its layout. Gain and ENC are per charge at the input, from a
-current pulse of known area out of the input, after the gain calibration. The model rows come from the model
+The figures come from the clean-clone CI run of commit c7f1ba5 (``.ci/run``, which runs ``signoff run
+signoff/channel.toml``). Transistor figures are from the schematics of every block but the charge
+amplifier, which is extracted from its layout. Gain and ENC are per charge at the input, from a current
+pulse of known area out of the input, after the gain calibration. The model rows come from the model
 bench of the same run. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C)
 and ff_hot (3.6 V, 85 C).
 
@@ -113,57 +113,69 @@ and ff_hot (3.6 V, 85 C).
    * - Whole channel trims, shapes, fires at 1 fC and holds the peak
      - pass
      - pass
-     - no operating point
      - pass
-     - no operating point
+     - pass
+     - pass
    * - ENC at 30 pF, estimate from .noise (e)
      - at most 380
-     - 331.6
-     - 315.6
-     - 379.2
-     - 350.8
+     - 331.5
+     - 310.4
+     - 379.8
+     - 355.6
    * - ENC of the front end (e)
      - at most 340
-     - 297.5
-     - 284.9
-     - 338.5
-     - 314.9
+     - 296.3
+     - 278.2
+     - 337.9
+     - 319.5
    * - ENC of everything after the front end (e)
      - at most 150
-     - 146.5
-     - 135.6
-     - 170.9
-     - 154.6
+     - 148.6
+     - 137.6
+     - 173.4
+     - 156.1
    * - Gain per input charge (mV/fC)
      - 18 to 22
-     - 19.97
-     - 20.25
-     - 20.20
-     - 19.84
+     - 20.08
+     - 19.82
+     - 19.72
+     - 19.92
    * - Gain per test charge (mV/fC)
      - printed
-     - 18.84
-     - 19.10
-     - 19.02
-     - 18.59
+     - 18.96
+     - 18.82
+     - 18.71
+     - 18.67
+   * - Peaking time, pulse bench (us)
+     - 2.0 within 5 % at tt
+     - 1.999
+     - 2.383
+     - 2.474
+     - 1.638
+   * - Peaking time, noise bench (us)
+     - printed
+     - 1.988
+     - 2.355
+     - 2.445
+     - 1.658
    * - Integral nonlinearity of the held amplitude, 2 to 80 fC (%)
      - at most 0.5
-     - 0.106
-     - 0.097
-     - 0.315
-     - 0.719
+     - 0.032
+     - 0.094
+     - 0.023
+     - 0.175
    * - Linear range above the baseline (V)
      - at least 1.6
-     - 2.013
-     - 2.006
-     - 1.988
-     - 1.649
+     - 1.973
+     - 1.965
+     - 1.952
+     - 1.765
    * - Undershoot after 80 fC, signed (%)
      - at most 1
-     - 0.033
-     - 0.476
-     - 0.268
-     - 0.037
+     - 0.447
+     - 0.870
+     - 0.861
+     - 0.222
    * - Charge amplifier loop phase margin at 30 pF (deg)
      - at least 55
      - 85.9
@@ -172,77 +184,74 @@ and ff_hot (3.6 V, 85 C).
      - 86.5
    * - Phase margin of every other loop (deg)
      - at least 45
-     - 61.9
-     - 63.4
-     - 62.2
-     - 60.4
+     - 63.7
+     - 64.8
+     - 64.3
+     - 62.6
    * - Core current after a slow supply ramp, worst of -40 and 85 C (uA)
      - at least 1
-     - 2.42 at 85 C, -40 C stopped
-     - 2.15
-     - 2.15
-     - 2.69
+     - 2.408
+     - 2.180
+     - 2.180
+     - 2.684
+   * - Bandgap start-up current after the ramp, worst of -40 and 85 C (nA)
+     - at most 10
+     - 0.0012
+     - 0.0005
+     - 0.0005
+     - 0.0032
    * - Charge from a disc toggle or a peak detector phase (fC)
      - at most 0.02
-     - 0.0082
-     - 0.0058
-     - 0.0044
-     - 0.0174
+     - 0.0085
+     - 0.0057
+     - 0.0051
+     - 0.0115
    * - 1 mV at 100 kHz on vdd, as input charge (fC)
      - at most 0.05
-     - 0.0146
-     - 0.0143
-     - 0.0203
-     - 0.0202
+     - 0.0126
+     - 0.0124
+     - 0.0185
+     - 0.0182
    * - 1 mV at 100 kHz on vdd_in, as input charge (fC)
      - at most 0.05
-     - 0.0175
-     - 0.0177
-     - 0.0193
-     - 0.0166
+     - 0.0203
+     - 0.0209
+     - 0.0227
+     - 0.0190
    * - vref_in swing during an 80 fC event (mV)
      - at most 1
-     - 0.833
-     - 0.704
-     - 0.577
-     - 1.011
-   * - Peaking time (us)
-     - 2.0 within 5 % at tt
-     - 2.34
-     - 2.80
-     - 3.00
-     - 1.91
+     - 0.360
+     - 0.285
+     - 0.299
+     - 0.447
    * - Held amplitude against the shaped peak (mV)
      - at most 3, stretch
-     - 11.7
-     - 5.0
-     - 6.3
-     - 65.8
+     - 1.29
+     - 4.57
+     - 3.27
+     - 2.27
    * - Model against transistors, shaped peak (%)
      - at most 2
-     - 0.99
-     - 1.00
-     - 1.06
-     - 0.40
+     - 0.70
+     - 0.90
+     - 0.91
+     - 0.37
    * - ENC slope against input capacitance, model (e/pF)
      - at most 8, stretch
-     - 4.69
-     - 3.52
-     - 5.46
-     - 5.95
+     - 5.27
+     - 3.96
+     - 6.09
+     - 6.60
    * - Americium 59.5 keV line FWHM, model (keV)
      - printed
      - 2.97
-     - 2.82
+     - 2.77
      - 3.37
-     - 3.13
+     - 3.18
 
-At tt only, over 20 mismatch samples, the threshold after trim, in charge at the input, lay within
-0.116 fC of 1 fC in the 19 samples that finished, against 0.12 fC. Sample 6 stopped in ngspice on its
-threshold deck, so the row stays open. Supply power at tt is 3.97 mW against 6 mW. The
-logic bench found no failure and no unknown output after reset. The logic's flow routes with no
-violation, with a worst setup slack of 77.42 ns and a worst hold slack of 0.117 ns over the slow and
-fast corners with a 5 % derate.
+TRIM_PARAGRAPH Supply power at tt is 3.97 mW against 6 mW. The logic bench found no failure and no unknown
+output after reset. The logic's flow routes with no violation, with a worst setup slack of 77.65 ns and a
+worst hold slack of 0.127 ns over the slow and fast corners with a 5 % derate.
 
 Plots
 -----
@@ -267,9 +276,8 @@ Threshold trim
 
 With no charge at the input, a rise of trim_start makes the logic hold code 8 with the 1 fC
 current on for 2 ms while the channel settles, then set the four trim bits from the top. The wait
-follows the power-up run below: after the supplies rise, vsh needs up to about 1.2 ms to come within
-1 mV of its running level. For
-each bit it applies the trial code, takes 31 samples of disc 4 us apart in trim mode, and keeps the
+follows the power-up run below, in which vsh comes within 1 mV of its running level at most 1.38 ms
+after the supplies start to rise. For each bit it applies the trial code, takes 31 samples of disc 4 us apart in trim mode, and keeps the
 bit if most of them are high. In trim mode the threshold lies half an LSB below the code, so the
 search ends on the code nearest the baseline. trim_done rises at the end, and trim_limit with it
 when the code is 0 or 15. The LSB is 2.5 mV at vsh. A new trim_start may come from any state of
@@ -290,36 +298,58 @@ these codes (gains per input charge, schematic shaper, extracted charge amplifie
 =========  ==================  ====  ==========  ==========
 corner     gain at code 8      code  calibrated  peaking
 =========  ==================  ====  ==========  ==========
-tt         19.59 mV/fC         7     19.97       2.34 us
-ss_cold    17.76 mV/fC         2     20.25       2.80 us
-ss_hot     17.69 mV/fC         2     20.20       3.00 us
-ff_hot     21.84 mV/fC         13    19.84       1.91 us
+tt         19.30 mV/fC         6     20.08       2.00 us
+ss_cold    17.50 mV/fC         2     19.82       2.38 us
+ss_hot     17.40 mV/fC         2     19.72       2.47 us
+ff_hot     21.50 mV/fC         12    19.92       1.64 us
 =========  ==================  ====  ==========  ==========
+
+Power-up
+--------
+
+``make power-up`` powers the whole channel from 0 V with every supply rising over 100 us and 1 nA of
+strip leakage, keeps the logic in the state in which it waits (code 8, the 1 fC current on, the
+peak detector in reset) until 2.1 ms, the ramp and the 2 ms of SETTLE_CYCLES, and then runs the trim
+search in d_cosim. It records when vsh, the charge amplifier's output and vref_in last leave 1 mV of
+the level they hold before the search, counted from the start of the ramp. The run was made on the
+tree of b1d7812, whose circuits the run above shares, schematic with the extracted charge amplifier,
+with the power-up deck's gmin at 1e-11 S as committed.
+
+=========  ==========  ==========  ==========  =============  ==================
+corner     vsh         out         vref_in     code searched  code, channel bench
+=========  ==========  ==========  ==========  =============  ==================
+tt         1.191 ms    1.140 ms    0.685 ms    8              8
+ss_cold    1.361 ms    1.257 ms    0.821 ms    11             11
+ss_hot     1.377 ms    1.324 ms    0.833 ms    11             11
+ff_hot     1.044 ms    1.026 ms    0.560 ms    5              5
+=========  ==========  ==========  ==========  =============  ==================
+
+The gate filters settle one after another, the bias cell's first, so vsh is last. After the wait the
+search ends on the code that the channel bench finds from Newton's operating point at every corner.
+vsh settles 0.94 to 1.28 ms into the 2 ms wait, so SETTLE_CYCLES leaves at least 0.72 ms of margin when
+trim_start comes once the supplies are up.
 
 Baseline against leakage
 ------------------------
 
-At tt the baseline at vsh moves 74.9 mV for each nA of strip leakage, and the trim covers 0.70 to
-1.23 nA. At ff_hot the baseline at 1 nA already lies above the trim's reach. The leakage page gives
-the sweep at each corner and the command that made it.
+At tt the baseline at vsh moves 61.7 mV for each nA of strip leakage, and the trim covers 0.66 to
+1.30 nA. It covers 0.60 to 1.18 nA at ss_cold, 0.59 to 1.18 nA at ss_hot and 0.74 to 1.45 nA at ff_hot.
+The leakage page gives the sweep at each corner and the command that made it.
 
 Limits of this version
 ----------------------
 
-* ngspice finds no operating point for the whole channel deck at ss_cold and ff_hot, and stops one
-  trim sample and the bias cell's slow ramp at tt and -40 C, in the bandgap's pnpMPA (design failures).
-* The back end takes more than its 150 e at ss_hot and ff_hot, and ENC at ss_hot lies 0.8 e under
+* The back end takes more than its 150 e at ss_hot and ff_hot, and ENC at ss_hot lies 0.2 e under
   its limit. ENC is an estimate from .noise, because ngspice has no periodic noise analysis and its
   devices are silent in a transient.
-* vref_in moves 1.011 mV during an 80 fC event at ff_hot, against 1 mV.
-* The peaking time is 2.34 us at tt against the 2.0 us aimed at.
-* The held amplitude lies 5 to 66 mV from the shaped peak, against the 3 mV aimed at, and sets the
-  nonlinearity of the held amplitude at ff_hot (0.719 % against a shaped 0.153 %).
-* The trim covered 0.70 to 1.23 nA of strip leakage at tt and none at ff_hot on an earlier tree,
-  before the gain trim and the stage 1 loads (the leakage page); not rerun.
-* After the supplies rise, the channel needs about 0.35 ms at ss_cold and 0.23 ms at ff_hot with no
-  strip leakage to reach its running state: the bias filters charge for about 150 us, and then the
-  charge amplifier's output sits at vdd until its reset device discharges it (make power-up on the
-  tree after bc55fb5, before this version's filters, schematic with the extracted charge amplifier).
+* ngspice still stops a run now and then in the bandgap's npn13G2 diodes, where the core turns on
+  within a microsecond, or fails an operating point, so the whole-channel benches keep a 1e14 Ohm
+  shunt on every node and the power-up deck keeps gmin at 1e-11 S (design failures).
+* The held amplitude lies 3.3 to 4.6 mV below the shaped peak at ss_hot and ss_cold, against the 3 mV
+  aimed at. It lies 1.3 mV from it at tt and 2.3 mV at ff_hot.
+* The undershoot after 80 fC reaches 0.87 % at ss_cold, mostly the peak detector's read-end kick:
+  when read ends, the amplifier's input gates, still at the held level, go back onto vsh.
+* The channel needs up to 1.38 ms after its supplies start to rise before vsh is within 1 mV of its
+  running level. A fast-settle switch across the filters is not part of this version.
 * Only the charge amplifier is drawn. Every other block is simulated from its schematic with
   estimated wire loads.

@@ -86,7 +86,7 @@ test that is not built yet; such items stand in the pending list.
        corner.
      - noted
      - Both are stated in the README. A baseline holder is a later mode.
-     - ``make leakage-sweep``, 0 to 2 nA at every corner: 74.9 mV per nA at tt (the leakage page).
+     - ``make leakage-sweep``, 0 to 2 nA at every corner: 61.7 mV per nA at tt (the leakage page).
    * - R13
      - A disc toggle changed the vdd current by 10 uA, which the input pMOS with its source on vdd
        turned into 0.6 fC at the input, and the search decided on the 2 us tail.
@@ -311,16 +311,17 @@ test that is not built yet; such items stand in the pending list.
    * - R46
      - The spec took 14,400 CPU-seconds.
      - high
-     - The channel deck on a 37 us timeline and solved where Newton converges, the trim thresholds
-       in a window of 0.64 fC around the expected charge with each run stopped when disc fires,
-       the search cut at 18 us, the linearity points on one operating point.
+     - The channel deck on a 37 us timeline and solved where Newton converges, the pulse bench on
+       72 us, the trim thresholds bracketed from the expected charge with each run stopped when
+       disc fires, the search cut at 18 us, the linearity points on one operating point.
      - The README's CI time and each bench's time.
    * - R47
      - The whole channel needs over a millisecond to power up.
      - medium
      - Recorded: the whole channel on a 100 us ramp with 1 nA and a search after the wait, at the
        four corners.
-     - ``make power-up`` (the datasheet).
+     - ``make power-up`` at the four corners: vsh settles 1.04 to 1.38 ms after the ramp starts
+       (the datasheet).
    * - R48
      - The npn13G2 diodes' 10 % area mismatch scales the step that the search cannot trim.
      - high
@@ -332,7 +333,9 @@ test that is not built yet; such items stand in the pending list.
      - medium
      - Ishift at 24 units, the new baseline of 62.5 mV per nA less one LSB, which keeps the balance
        code near 8 at tt.
-     - The channel bench's trim code at every corner and the trim row.
+     - The channel bench's trim code at every corner (8, 11, 11 and 5), the trim row, and
+       ``make leakage-sweep``: 0.66 to 1.30 nA covered at tt and 0.59 to 1.18 nA at the slow
+       corners (the leakage page).
    * - R50
      - The product's search would run before the channel settles after power-up.
      - medium

@@ -11,18 +11,16 @@ discriminator in event mode and the peak detector in reset. One sweep goes from 
 before. At 1 nA the bench then sets the discriminator to trim mode and reads the threshold at codes
 0 and 15 from two more operating points. All figures come from the schematic with the charge
 amplifier extracted from its layout; the other blocks are on their schematics. They were read from
-one run of ``make leakage-sweep`` on the tree of commit bf40db3, the four corners side by side, with
-the leakage deck taking the 1e14 Ohm shunt of the other channel benches instead of the bias cores'
-nodesets. The target runs, for each corner (CORNER one of tt, ss_cold, ss_hot and ff_hot):
+one run of ``make leakage-sweep`` on the tree of commit b1d7812, the four corners side by side, with
+the leakage deck taking the 1e14 Ohm shunt of the other channel benches. The target runs, for each
+corner (CORNER one of tt, ss_cold, ss_hot and ff_hot):
 
 .. code-block:: sh
 
    signoff sim benches/leakage.toml leakage --corner CORNER --out build/leakage/CORNER
 
-No run's log shows a transient operating point in the sweeps, and the bench's step that works out the
-figures fails if one does. At ss_cold both sweeps ran, but the operating point at code 0 in trim mode
-failed in every stepping mode and went on to a transient one, so that corner has baselines and no
-trim window.
+No run's log shows a transient operating point, and the bench's step that works out the figures
+fails if one does.
 
 Earlier forms of the sweep failed at tt. A fresh operating point at no leakage failed in every
 stepping mode, and ngspice went on to a transient operating point. A sweep step from 0.25 nA
@@ -44,65 +42,65 @@ Baseline at vsh in mV, from the runs above:
      - ss_hot
      - ff_hot
    * - 0
-     - 353.14
-     - 345.23
-     - 369.45
-     - 490.03
+     - 352.49
+     - 348.87
+     - 360.73
+     - 355.26
    * - 0.25
-     - 371.87
-     - 365.31
-     - 388.76
-     - 502.51
+     - 367.94
+     - 365.39
+     - 376.93
+     - 369.60
    * - 0.5
-     - 390.59
-     - 385.59
-     - 408.88
-     - 515.98
+     - 383.37
+     - 382.09
+     - 393.71
+     - 383.74
    * - 0.75
-     - 409.32
-     - 405.97
-     - 429.25
-     - 529.67
+     - 398.81
+     - 398.88
+     - 410.66
+     - 397.83
    * - 1
-     - 428.04
-     - 426.38
-     - 449.67
-     - 543.47
+     - 414.25
+     - 415.69
+     - 427.65
+     - 411.93
    * - 1.25
-     - 446.78
-     - 446.79
-     - 470.09
-     - 557.44
+     - 429.68
+     - 432.51
+     - 444.63
+     - 426.02
    * - 1.5
-     - 465.50
-     - 467.20
-     - 490.53
-     - 571.61
+     - 445.12
+     - 449.33
+     - 461.62
+     - 440.12
    * - 1.75
-     - 484.23
-     - 487.61
-     - 511.04
-     - 585.92
+     - 460.56
+     - 466.14
+     - 478.66
+     - 454.19
    * - 2
-     - 502.96
-     - 508.02
-     - 531.63
-     - 600.34
+     - 475.99
+     - 482.96
+     - 495.75
+     - 468.25
    * - Slope, least squares over 0 to 2 nA (mV/nA)
-     - 74.91
-     - 81.47
-     - 81.31
-     - 55.37
+     - 61.75
+     - 67.12
+     - 67.67
+     - 56.44
    * - Slope between 0.75 and 1.25 nA (mV/nA)
-     - 74.92
-     - 81.64
-     - 81.69
-     - 55.53
+     - 61.74
+     - 67.27
+     - 67.95
+     - 56.37
 
-Between neighbouring points of the table the slope lies from 74.9 to 74.9 mV/nA at tt, from 80.3
-to 81.7 mV/nA at ss_cold and from 77.2 to 82.3 mV/nA at ss_hot, lowest near no leakage. At ff_hot
-the baseline sits 137 mV higher at no leakage than at tt, and its slope rises from 49.9 to
-57.7 mV/nA over the sweep.
+Between neighbouring points of the table the slope lies from 61.7 to 61.8 mV/nA at tt, from 66.1 to
+67.3 mV/nA at ss_cold, from 64.8 to 68.4 mV/nA at ss_hot and from 56.2 to 57.4 mV/nA at ff_hot. The
+slope is that of the stage 1 feedback resistor, which the 2.0 us peaking shortened to 0.82 of its
+former length (74.9 mV/nA at tt before).
 
 Leakage that the trim covers
 ----------------------------
@@ -128,48 +126,46 @@ the leakage that the trim covers. The runs above gave:
      - ss_hot
      - ff_hot
    * - vbl (mV)
-     - 351.61
-     - no figure
-     - 356.14
-     - 357.76
+     - 351.70
+     - 347.84
+     - 357.47
+     - 354.72
    * - Trim-mode threshold, code 0 (mV)
-     - 405.57
-     - no figure
-     - 410.57
-     - 413.17
+     - 393.23
+     - 388.57
+     - 399.57
+     - 397.13
    * - Trim-mode threshold, code 15 (mV)
-     - 442.91
-     - no figure
-     - 448.06
-     - 451.20
+     - 430.54
+     - 425.39
+     - 437.14
+     - 434.76
    * - LSB (mV)
-     - 2.490
-     - no figure
-     - 2.499
-     - 2.536
+     - 2.488
+     - 2.455
+     - 2.505
+     - 2.509
    * - Window for the baseline (mV)
-     - 405.57 to 445.40
-     - no figure
-     - 410.57 to 450.56
-     - 413.17 to 453.74
+     - 393.23 to 433.03
+     - 388.57 to 427.85
+     - 399.57 to 439.65
+     - 397.13 to 437.27
    * - Leakage covered (nA)
-     - 0.700 to 1.232
-     - no figure
-     - 0.521 to 1.011
-     - none from 0 to 2 nA
+     - 0.660 to 1.304
+     - 0.596 to 1.181
+     - 0.587 to 1.177
+     - 0.738 to 1.449
    * - Covered below 1 nA (nA)
-     - 0.300
-     - no figure
-     - 0.479
-     - none
+     - 0.340
+     - 0.404
+     - 0.413
+     - 0.262
    * - Covered above 1 nA (nA)
-     - 0.232
-     - no figure
-     - 0.011
-     - none
+     - 0.304
+     - 0.181
+     - 0.177
+     - 0.449
 
-The window is about 0.5 nA wide at tt and ss_hot, but it is not centred on 1 nA: at ss_hot the
-baseline at 1 nA lies 0.9 mV below the top of the window, so a little more leakage sends the search
-to code 15 with the threshold less than 1 fC above the baseline. At ff_hot the baseline at 1 nA lies
-89.7 mV above the window, and even at no leakage it lies above it. At that corner the trim covers no
-leakage in the sweep, and by the search rule above the search ends on code 15.
+The window is 0.59 to 0.71 nA wide at every corner and holds 1 nA at each: the baseline at 1 nA lies
+21.0 mV above the window's low end at tt, 27.1 at ss_cold, 28.1 at ss_hot and 14.8 at ff_hot, with the
+window 39.3 to 40.1 mV wide. Ishift, 24 units since the peaking change, places it.

@@ -56,75 +56,66 @@ because ngspice's devices are silent in a transient.
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml` on commit db03bcf, run here before the CI run of
-536bca6 (which changes only the pending list), with the charge amplifier extracted from its layout and every other
-block on its schematic (estimated wire loads and junction areas). The corners are the locked ones: tt (3.3 V,
-27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Gain and ENC are per charge at
-the input, from a current pulse of known area out of the input, after the gain calibration.
+The figures below come from the clean-clone CI run of commit c7f1ba5 (`.ci/run`, which runs `signoff run
+signoff/channel.toml`), with the charge amplifier extracted from its layout and every other block on its
+schematic (estimated wire loads and junction areas). The corners are the locked ones: tt (3.3 V, 27 C),
+ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Gain and ENC are per charge at the
+input, from a current pulse of known area out of the input, after the gain calibration. Model rows come
+from the model bench of the same run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Whole channel: trims, shapes, fires at 1 fC, holds the peak | pass | pass | no operating point | pass | no operating point | pending |
-| ENC at 30 pF (estimate from .noise) | at most 380 e | 331.6 | 315.6 | 379.2 | 350.8 | met |
-| ENC of the front end (project row) | at most 340 e | 297.5 | 284.9 | 338.5 | 314.9 | met |
-| ENC of everything after it (project row) | at most 150 e | 146.5 | 135.6 | 170.9 | 154.6 | pending |
-| Gain per input charge, calibrated | 18 to 22 mV/fC | 19.97 | 20.25 | 20.20 | 19.84 | met |
-| Gain per test charge (printed) | | 18.84 | 19.10 | 19.02 | 18.59 | |
-| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.106 | 0.097 | 0.315 | 0.719 | pending |
-| Linear range above baseline | at least 1.6 V | 2.013 | 2.006 | 1.988 | 1.649 | met |
-| Undershoot after 80 fC, signed | at most 1 % | 0.033 | 0.476 | 0.268 | 0.037 | met |
+| Whole channel: trims, shapes, fires at 1 fC, holds the peak | pass | pass | pass | pass | pass | met |
+| Trim code of the whole channel's search (printed) | | 8 | 11 | 11 | 5 | |
+| ENC at 30 pF (estimate from .noise) | at most 380 e | 331.5 | 310.4 | 379.8 | 355.6 | met |
+| ENC of the front end (project row) | at most 340 e | 296.3 | 278.2 | 337.9 | 319.5 | met |
+| ENC of everything after it (project row) | at most 150 e | 148.6 | 137.6 | 173.4 | 156.1 | pending |
+| Gain per input charge, calibrated | 18 to 22 mV/fC | 20.08 | 19.82 | 19.72 | 19.92 | met |
+| Gain code chosen by the calibration (printed) | | 6 | 2 | 2 | 12 | |
+| Gain per test charge (printed) | | 18.96 | 18.82 | 18.71 | 18.67 | |
+| Peaking time, pulse bench (printed) | 2.0 us within 5 % at tt | 1.999 | 2.383 | 2.474 | 1.638 | met at tt |
+| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.032 | 0.094 | 0.023 | 0.175 | met |
+| Linear range above baseline | at least 1.6 V | 1.973 | 1.965 | 1.952 | 1.765 | met |
+| Undershoot after 80 fC, signed | at most 1 % | 0.447 | 0.870 | 0.861 | 0.222 | met |
 | Charge amplifier loop phase margin, 30 pF | at least 55 deg | 85.9 | 85.5 | 86.1 | 86.5 | met |
-| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.116 of 19, sample 6 stopped in ngspice | | | | pending |
-| Threshold error before trim (printed) | | worst 0.761 of 17 | | | | |
+| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | TRIM_ROW | | | | TRIM_STATUS |
+| Threshold error before trim (printed) | | UNTRIM_ROW | | | | |
 | Supply power, quiescent | at most 6 mW | 3.97 | | | | met |
-| Phase margin of every other loop | at least 45 deg | 61.9 | 63.4 | 62.2 | 60.4 | met |
-| Core current after a slow supply ramp, -40 and 85 C | at least 1 uA | 2.42 (85 C), -40 C stopped | 2.15 | 2.15 | 2.69 | pending |
-| Bandgap start-up current after the ramp (project row, nA) | at most 10 nA | 1.2 (85 C), -40 C stopped | 0.47 | 0.47 | 3.2 | pending |
-| Charge from a disc toggle or a peak detector phase (project row) | at most 0.02 fC | 0.0082 | 0.0058 | 0.0044 | 0.0174 | met |
-| 1 mV of 100 kHz on vdd (project row) | at most 0.05 fC | 0.0146 | 0.0143 | 0.0203 | 0.0202 | met |
-| 1 mV of 100 kHz on vdd_in (project row) | at most 0.05 fC | 0.0175 | 0.0177 | 0.0193 | 0.0166 | met |
-| vref_in swing during 80 fC (project row) | at most 1 mV | 0.833 | 0.704 | 0.577 | 1.011 | pending |
-| Peaking time (printed) | 2.0 us within 5 % at tt | 2.34 | 2.80 | 3.00 | 1.91 | not met |
-| Held amplitude against the shaped peak (stretch) | at most 3 mV | 11.7 | 5.0 | 6.3 | 65.8 | missed |
+| Phase margin of every other loop | at least 45 deg | 63.7 | 64.8 | 64.3 | 62.6 | met |
+| Core current after a slow supply ramp, worst of -40 and 85 C | at least 1 uA | 2.408 | 2.180 | 2.180 | 2.684 | met |
+| Bandgap start-up current after the ramp, worst of -40 and 85 C (project row, nA) | at most 10 nA | 0.0012 | 0.0005 | 0.0005 | 0.0032 | met |
+| Charge from a disc toggle or a peak detector phase (project row) | at most 0.02 fC | 0.0085 | 0.0057 | 0.0051 | 0.0115 | met |
+| 1 mV of 100 kHz on vdd (project row) | at most 0.05 fC | 0.0126 | 0.0124 | 0.0185 | 0.0182 | met |
+| 1 mV of 100 kHz on vdd_in (project row) | at most 0.05 fC | 0.0203 | 0.0209 | 0.0227 | 0.0190 | met |
+| vref_in swing during 80 fC (project row) | at most 1 mV | 0.360 | 0.285 | 0.299 | 0.447 | met |
+| Held amplitude against the shaped peak (stretch) | at most 3 mV | 1.29 | 4.57 | 3.27 | 2.27 | met at tt and ff_hot |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | met |
-| Logic flow: route violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 77.42, 0.117 | | | | met |
-| Model against transistors on the shaped peak (model bench) | at most 2 % | 0.99 | 1.00 | 1.06 | 0.40 | met |
-| Noise slope from the model (stretch) | at most 8 e/pF | 4.69 | 3.52 | 5.46 | 5.95 | met |
-| Americium line FWHM from the model (stretch, keV) | | 2.97 | 2.82 | 3.37 | 3.13 | printed |
+| Logic flow: route violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 77.65, 0.127 | | | | met |
+| Model against transistors on the shaped peak (model bench) | at most 2 % | 0.70 | 0.90 | 0.91 | 0.37 | met |
+| Noise slope from the model (stretch) | at most 8 e/pF | 5.27 | 3.96 | 6.09 | 6.60 | met |
+| Americium line FWHM from the model (stretch, keV) | | 2.97 | 2.77 | 3.37 | 3.18 | printed |
 
-`signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS in the CI run of 536bca6
-(DRC, LVS and its loop phase margin after extraction). Of the planted faults, the compensation capacitor at a
-hundredth of its area is caught by the phase margin row, the missing Mpz copy by the undershoot row and the trim
-search's majority one sample short by the logic bench. Stage 2's resistor at twice its length is taken up by the
-gain calibration but pulls the baseline to 64 mV (nonlinearity 6.5 % at tt); it is planted against the
-nonlinearity row, which misses at ff_hot without it, so signoff cannot count it and it stands in signoff/pending.
+`signoff run signoff/csa.toml` on the drawn charge amplifier alone ended SIGNOFF PASS in the same run (DRC, LVS
+and its loop phase margin after extraction). All four planted faults were caught: the compensation capacitor at
+a hundredth of its area by the phase margin row, the missing Mpz copy by the undershoot row, stage 2's resistor
+at twice its length by the nonlinearity row, and the trim search's majority one sample short by the logic bench.
 
-The CI run of commit 536bca6 on a clean clone (`.ci/run` with an empty HOME) passed in 32.5 minutes on 8 cores,
-over the 30 aimed at (the runs of 29bfea5 and before took 22.6 to 28.3 minutes); the faults took about 8 of them.
-The channel configuration ended SIGNOFF OPEN, with every unmet row and the uncounted fault in signoff/pending, the
-charge amplifier's ended SIGNOFF PASS, and the 24 tests passed. Commits after it change documents only.
+CI_PARAGRAPH
 
 Known limitations of this version:
 
-- The shaper is the first channel's, with wider stage 1 loads that hold it in saturation at ff_hot and a 4-bit
-  gain trim on stage 2's C1 and C2. It peaks at 2.34 us at tt against 2.0 us. The folded-cascode shaper is on
-  main as its own cell (make shaper-folded), but with it in the channel the operating point ends in NaN at
-  ss_cold.
-- The benches find their operating points without nodesets through a shunt of 1e14 Ohm on every node
-  (benches/shunt.inc), and the spice options lower the pivot threshold to 1e-20 S. ngspice still stops some runs
-  in the bandgap's pnpMPA or finds no operating point (the channel deck at ss_cold and ff_hot, one trim sample,
-  the startup bench at tt and -40 C); which runs it stops moves with any change of the circuit (the design
-  failures).
-- The back end (shaper, its bias and reference network, bias cell) takes 135.6 to 170.9 e against its 150 e
-  budget, over it at ss_hot and ff_hot, and ENC at ss_hot is 379.2 e against 380 e.
+- The back end (shaper, its bias and reference network, bias cell) takes 137.6 to 173.4 e against its 150 e
+  budget, over it at ss_hot and ff_hot, and ENC at ss_hot is 379.8 e against 380 e.
+- ngspice still stops a run now and then in the bandgap's npn13G2 diodes, where the core turns on within a
+  microsecond, or fails to find an operating point. The whole-channel benches keep a 1e14 Ohm shunt on every
+  node for that reason, and the power-up deck keeps gmin at 1e-11 S (the design failures).
+- The held amplitude lies 3.3 to 4.6 mV below the shaped peak at the slow corners, against the 3 mV goal.
+- The undershoot after 80 fC reaches 0.87 % at ss_cold. Most of it is the peak detector's read-end kick: when
+  read ends, the amplifier's input gates, still at the held level, go back onto vsh.
 - M1 runs at 430 to 650 uA over the corners (bandgap current over rppd, which moves 10 % with the resistor
   corner), against the plan's 600 uA within 10 %.
-- The held amplitude sits about 5 to 66 mV above the shaped peak, most at ff_hot, against the 3 mV goal: at
-  ff_hot the charger stays partly on after the peak, because the amplifier lifts the charger's gate only slowly
-  past its threshold. It sets the nonlinearity of the held amplitude at ff_hot (0.719 % against a shaped 0.153 %).
-- The baseline at vsh moves by 74.9 mV for each nA of strip leakage at tt, and the threshold trim covers
-  0.70 to 1.23 nA at tt and no leakage at ff_hot (the leakage page, from `make leakage-sweep` on an earlier
-  tree, before the gain trim and the stage 1 loads; not rerun).
+- The baseline at vsh moves by 61.7 mV for each nA of strip leakage at tt, and the threshold trim covers 0.66
+  to 1.30 nA at tt and 0.59 to 1.18 nA at the slow corners (the leakage page).
 - The co-simulated logic is not in the power figure (the level shifters' 1.2 V supply is).
 
 ## Getting started
