@@ -93,7 +93,7 @@ Every bench feeds each supply through its own 2 Ohm pad and returns vss through 
 Results
 -------
 
-The figures come from the clean-clone CI run of commit c7f1ba5 (``.ci/run``, which runs ``signoff run
+The figures come from the clean-clone CI run of commit 55875d9 (``.ci/run``, which runs ``signoff run
 signoff/channel.toml``). Transistor figures are from the schematics of every block but the charge
 amplifier, which is extracted from its layout. Gain and ENC are per charge at the input, from a current
 pulse of known area out of the input, after the gain calibration. The model rows come from the model
@@ -249,7 +249,9 @@ and ff_hot (3.6 V, 85 C).
      - 3.37
      - 3.18
 
-TRIM_PARAGRAPH Supply power at tt is 3.97 mW against 6 mW. The logic bench found no failure and no unknown
+At tt, over 20 mismatch samples, the threshold after trim, in charge at the input, lay within
+0.075 fC of 1 fC in every sample against 0.12 fC, at trim codes 1 to 12 with gain code 6. Before trim,
+at code 8, it lay up to 0.890 fC off (sample 6), found to 0.04 fC. Supply power at tt is 3.97 mW against 6 mW. The logic bench found no failure and no unknown
 output after reset. The logic's flow routes with no violation, with a worst setup slack of 77.65 ns and a
 worst hold slack of 0.127 ns over the slow and fast corners with a 5 % derate.
 
@@ -257,9 +259,9 @@ Plots
 -----
 
 The shaped pulses and the nonlinearity are drawn by ``make datasheet-plots`` from the linearity run
-at tt of the run above. The model's ENC and americium line are drawn by ``make model-plots`` from
-model bench runs at the four corners, as the model page says. The layout picture is drawn by
-``make layout``.
+at tt of the run above. The model's ENC and americium line are drawn by model/plots.py from the model
+bench runs of the same run at the four corners, as the model page says. The layout picture is drawn
+by ``make layout``.
 
 .. image:: plots/pulses.png
 

@@ -684,7 +684,7 @@ Digital clock in the channel deck, second attempt
    limit, and with a 5 ns limit on "time reversal in Icarus Shim VPI" at 26.45 us, after the 2 fC
    event. The channel deck keeps a pulse clock through 50 Ohm, now with 10 ns edges instead of 1 ns,
    since ngspice restarts after each corner of a source at a tenth of the gap to the next one. The
-   run at tt took 491 s of CPU against 462 s with 1 ns edges under the same load, so the clock's
+   run at tt took 491 s of CPU against 462 s with 1 ns edges under a similar load, so the clock's
    edges do not set the channel deck's time.
 
 KLU with the npn13G2 bandgap
@@ -753,8 +753,8 @@ Rescues kept
    its own (peak error 0.372 % in both). With both back, the pulse bench at ss_hot found no
    operating point (gmin, source stepping and the transient operating point failed, the last in
    Q1). Copies of that deck converged at once with the default gmin and the shunt, and failed with
-   gmin at 1e-11 S and no shunt, and with noopiter, a nodeset on the bandgap's diode nodes or more
-   iterations. Fix: the shunt is back, gmin stays at its default, and the spice options name the
+   gmin at 1e-11 S, with or without the shunt, also when noopiter, a nodeset on the bandgap's diode
+   nodes or more iterations were added. Fix: the shunt is back, gmin stays at its default, and the spice options name the
    runs. pivtol stays, for the extracted charge amplifier's resistor bodies.
 
 Calibration merged into the trim search
@@ -769,3 +769,18 @@ Calibration merged into the trim search
    the edge of the bisection window, which moved back and forth; the thresholds are now found by
    stepping 0.32 fC from the expected charge until one charge fires disc and one does not, then by
    bisection between the two.
+
+CI time over 30 minutes
+   The clean-clone CI run of 303b1eb took 31.7 minutes and the run of 4dab69a 57 minutes, 20 of them a
+   model bench at ff_hot that found no operating point. First attempt: the linearity sweep solves its
+   operating point once for all nine points and stops at the first point without one. Second: the
+   channel deck runs 37 us instead of 50 and its operating point converges by dynamic gmin stepping,
+   which took it from about 700 to about 420 s of CPU a corner (10 ns clock edges instead of 1 ns
+   made no difference). Third: the pulse bench runs 72 us instead of 112, the linearity points end
+   at 9.5 us, and the trim thresholds stop each run once disc fires, so the run of b1d7812 spent
+   23 minutes on the channel's rows, against about 29 before. Its faults ran one after another,
+   each with its four corners together, and took 13 minutes beside other runs, the shaper fault's
+   linearity sweep the longest. A 20-sample trim run still takes about 5,000 CPU-seconds, 250 a
+   sample, of which the search takes about 120, and each operating point of the whole channel 20
+   to 27 s. The run of 55875d9 took 36.1 minutes, the rows 22.2 and the faults 12.8, on an otherwise idle
+   machine. The CI time stays open.

@@ -191,7 +191,8 @@ test that is not built yet; such items stand in the pending list.
        design failures).
      - Every CI transient at every corner. The startup bench, without the nodeset, shows the
        cores starting by themselves. The cause was how ngspice steps the kit's pnpMPA, and the
-       bandgap's diodes are now npn13G2 (R42). The shunt has been taken out again (Revision 3).
+       bandgap's diodes are now npn13G2 (R42). The shunt stays, since npn13G2 still stops some runs
+       without it (design failures, rescues kept).
    * - R30
      - Shaper stage 1's nMOS pair left saturation hot (-0.12 V at ff_hot), and the folded-cascode
        shaper that held there was kept off main and lost.

@@ -112,54 +112,47 @@ Every figure below comes from the model bench, run one corner at a time by
 
    signoff sim signoff/channel.toml model --corner CORNER --out build/model/CORNER
 
-(``make model-plots`` runs the same four and then the plots). The transistor figures are from the
-same run, with the charge amplifier extracted from its layout and every other block on its
-schematic. Figures marked model come from the model. They were run on an earlier tree, before the
-charge amplifier's compensation grew to 8.7 pF, and were not rerun since; the datasheet gives the
-model bench's figures from the latest whole run.
+(``make model-plots`` runs the same four and then the plots). The figures below come from the same
+bench in the clean-clone CI run of commit 55875d9, with the charge amplifier extracted from its layout
+and every other block on its schematic. Figures marked model come from the model.
 
 =================================================================  ========  ========  ========  ========
 Figure                                                             tt        ss_cold   ss_hot    ff_hot
 =================================================================  ========  ========  ========  ========
-Shaped peak, model against transistors, worst of 20 and 80 fC (%)  0.14      0.19      0.49      18.90
-Gain at 20 fC, transistors (mV/fC)                                 18.36     16.70     16.53     15.49
-Gain, model (mV/fC)                                                18.38     16.73     16.44     13.18
-Peaking time, transistors (us)                                     2.28      2.73      2.80      2.09
-Peaking time, model (us)                                           2.28      2.73      2.82      2.32
-ENC at 30 pF, transistors (e)                                      367       346       418       399
-ENC at 30 pF, model (e)                                            359       340       410       462
-ENC at 10 pF, transistors (e)                                      296       294       338       331
-ENC at 10 pF, model (e)                                            288       289       329       376
-ENC at 50 pF, transistors (e)                                      473       426       537       503
-ENC at 50 pF, model (e)                                            463       420       530       592
-Noise slope, 20 to 40 pF, model (e/pF)                             4.52      3.38      5.20      5.59
-ENC of the white parallel floor, model (e)                         234       246       266       263
-of which leakage shot noise (e)                                    129       141       143       130
-of which reset shot noise (e)                                      129       141       143       130
-of which stage 1 feedback resistor (e)                             78        72        92        168
-ENC of the white series noise at 30 pF, model (e)                  145       127       186       0
-ENC of the 1/f series noise at 30 pF, model (e)                    179       148       189       290
-ENC of the rest, model (e)                                         143       130       163       245
-Nonlinearity from the static compression, 2 to 80 fC, model (%)    0.002     0.001     0.022     0.791
-Gain code of the designed trim, model                              1         0         0         0
-Trimmed gain, model (mV/fC)                                        20.20     19.02     18.68     14.97
-Threshold after trim, N = 1, worst of 20 (fC)                      0.149     0.221     0.243     0.550
-Threshold after trim, N = 31, worst of 20 (fC)                     0.079     0.147     0.167     0.456
-Threshold after trim, N = 1, rms of 2000 (fC)                      0.067     0.101     0.122     0.379
-Threshold after trim, N = 31, rms of 2000 (fC)                     0.041     0.088     0.106     0.373
-Noise of one decision, N = 1 (fC)                                  0.072     0.068     0.082     0.093
-Noise of one decision, N = 31 (fC)                                 0.0129    0.0123    0.0148    0.0167
-Gain error after calibration, worst of 200 (%)                     0.46      0.43      0.60      4.87
-FWHM of the 59.5 keV line, model (keV)                             3.08      2.92      3.51      3.96
+Shaped peak, model against transistors, worst of 20 and 80 fC (%)  0.70      0.90      0.91      0.37
+Gain at 20 fC, transistors (mV/fC)                                 18.18     16.57     16.48     20.11
+Gain, model (mV/fC)                                                18.16     16.55     16.43     20.04
+Peaking time, transistors (us)                                     1.98      2.35      2.44      1.65
+Peaking time, model (us)                                           1.99      2.35      2.44      1.67
+ENC at 30 pF, transistors (e)                                      352       328       401       381
+ENC at 30 pF, model (e)                                            346       323       393       370
+ENC at 10 pF, transistors (e)                                      269       267       305       271
+ENC at 10 pF, model (e)                                            261       261       295       261
+ENC at 50 pF, transistors (e)                                      465       416       530       520
+ENC at 50 pF, model (e)                                            464       414       530       516
+Noise slope, 20 to 40 pF, model (e/pF)                             5.27      3.96      6.09      6.60
+ENC of the white parallel floor, model (e)                         218       227       246       207
+of which leakage shot noise (e)                                    117       129       130       106
+of which reset shot noise (e)                                      117       129       130       106
+of which stage 1 feedback resistor (e)                             77        71        89        85
+ENC of the white series noise at 30 pF, model (e)                  187       151       219       209
+ENC of the 1/f series noise at 30 pF, model (e)                    161       141       178       194
+ENC of the rest, model (e)                                         107       99        120       113
+Nonlinearity from the static compression, 2 to 80 fC, model (%)    0.001     0.001     0.001     0.002
+Gain code of the designed trim, model                              3         0         0         8
+Trimmed gain, model (mV/fC)                                        20.18     19.70     19.56     20.04
+Threshold after trim, N = 1, worst of 20 (fC)                      0.150     0.178     0.187     0.159
+Threshold after trim, N = 31, worst of 20 (fC)                     0.080     0.107     0.115     0.088
+Threshold after trim, N = 1, rms of 2000 (fC)                      0.065     0.073     0.085     0.071
+Threshold after trim, N = 31, rms of 2000 (fC)                     0.041     0.056     0.062     0.045
+Noise of one decision, N = 1 (fC)                                  0.069     0.065     0.079     0.074
+Noise of one decision, N = 31 (fC)                                 0.0125    0.0116    0.0142    0.0134
+Gain error after calibration, worst of 200 (%)                     0.45      0.41      0.50      0.48
+FWHM of the 59.5 keV line, model (keV)                             2.97      2.77      3.37      3.18
 =================================================================  ========  ========  ========  ========
 
-At ff_hot the model misses the transistors by far more than 2 %. The small-signal transfer at
-the operating point gives 13.18 mV/fC where the pulse gives 15.49 mV/fC, and the 80 fC pulse
-differs more. This is the corner where the first shaper's stage 1 input pair leaves saturation,
-so its gain at rest is not its gain during the pulse, and a model linearised at the operating
-point cannot follow it. With stage 1's loads widened the model bench of the signoff run of db03bcf
-agreed within 0.99, 1.00, 1.06 and 0.40 % at the four corners (datasheet); the table above was not
-rerun on that tree.
+The model meets the transistors within 0.91 % on the shaped peak at every corner, and its gain and
+peaking follow them within 0.1 mV/fC and 0.02 us.
 
 The model's ENC at 30 pF lies about 2 % under the transistor figure at tt, because the fitted
 transfer falls faster than the simulated one above 2 MHz, where the series noise still adds a
@@ -169,7 +162,8 @@ the noise bench, but on the board of this bench.
 Plots
 -----
 
-Both plots are made by model/plots.py (``make model-plots``) from the runs above.
+Both plots are made by model/plots.py from the runs above (``python3 -m model.plots RUN doc/plots`` with
+RUN the run's build/signoff folder; ``make model-plots`` reruns the four corners first).
 
 .. image:: plots/model_enc.png
 

@@ -56,7 +56,7 @@ because ngspice's devices are silent in a transient.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit c7f1ba5 (`.ci/run`, which runs `signoff run
+The figures below come from the clean-clone CI run of commit 55875d9 (`.ci/run`, which runs `signoff run
 signoff/channel.toml`), with the charge amplifier extracted from its layout and every other block on its
 schematic (estimated wire loads and junction areas). The corners are the locked ones: tt (3.3 V, 27 C),
 ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Gain and ENC are per charge at the
@@ -78,8 +78,8 @@ from the model bench of the same run.
 | Linear range above baseline | at least 1.6 V | 1.973 | 1.965 | 1.952 | 1.765 | met |
 | Undershoot after 80 fC, signed | at most 1 % | 0.447 | 0.870 | 0.861 | 0.222 | met |
 | Charge amplifier loop phase margin, 30 pF | at least 55 deg | 85.9 | 85.5 | 86.1 | 86.5 | met |
-| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | TRIM_ROW | | | | TRIM_STATUS |
-| Threshold error before trim (printed) | | UNTRIM_ROW | | | | |
+| Threshold error after trim, 20 mismatch samples at tt | at most 0.12 fC | worst 0.075 of 20 (samples 10, 13 and 19), trim codes 1 to 12 | | | | met |
+| Threshold error before trim (printed) | | worst 0.890 (sample 6) | | | | |
 | Supply power, quiescent | at most 6 mW | 3.97 | | | | met |
 | Phase margin of every other loop | at least 45 deg | 63.7 | 64.8 | 64.3 | 62.6 | met |
 | Core current after a slow supply ramp, worst of -40 and 85 C | at least 1 uA | 2.408 | 2.180 | 2.180 | 2.684 | met |
@@ -100,7 +100,34 @@ and its loop phase margin after extraction). All four planted faults were caught
 a hundredth of its area by the phase margin row, the missing Mpz copy by the undershoot row, stage 2's resistor
 at twice its length by the nonlinearity row, and the trim search's majority one sample short by the logic bench.
 
-CI_PARAGRAPH
+The CI run of commit 55875d9 on a clean clone (`.ci/run` with an empty HOME) passed in 36.1 minutes on 8
+cores, over the 30 aimed at: the channel's rows took 22.2 minutes and its four planted faults 12.8, one fault
+after another, with 12,534 CPU-seconds for the whole channel configuration. The run prints each bench's time
+from its run folders (tools/bench_time.py), the CPU time of the trim and model benches as recorded by them and
+the span of each deck's run on its core. The channel configuration ended SIGNOFF OPEN, with the back end's
+noise row in signoff/pending, the charge amplifier's ended SIGNOFF PASS, and the 25 tests passed. Commits
+after it change documents and the wording of the pending list only.
+
+Each bench's time in that run, summed over its corners and samples (CPU time for trim and model, the run's
+span on its core for the decks):
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| trim (20 samples at tt) | 20 | 4987 |
+| channel | 4 | 1493 |
+| linearity | 4 | 1322 |
+| model | 4 | 607 |
+| pulse | 4 | 604 |
+| ripple | 4 | 352 |
+| stability | 4 | 262 |
+| kick | 4 | 261 |
+| loop | 4 | 137 |
+| noise | 4 | 128 |
+| power, startup, release | 17 | 43 |
+| fault: stage 2 resistor, linearity | 4 | 1493 |
+| fault: missing Mpz copy, pulse | 4 | 585 |
+| fault: compensation, loop | 4 | 145 |
+| charge amplifier configuration, loop | 4 | 94 |
 
 Known limitations of this version:
 
@@ -153,7 +180,7 @@ with its best figure and reason.
 |---|---|
 | circuits/ | one SPICE subcircuit a block (csa, shaper, discriminator, trim_dac, peak_detector, bias, level_up, level_down), and channel.spice, which joins them and holds the wire loads between blocks |
 | layout/ | klayout.db script that draws the charge amplifier (`make layout` writes build/layout/csa.gds), and its picture |
-| benches/ | plain ngspice decks, one a bench of a configuration in `signoff/`, the board they share (board.inc, gain_code.inc), the trim bench and the measurement steps |
+| benches/ | plain ngspice decks, one a bench of a configuration in `signoff/`, the board they share (board.inc, gain_code.inc, shunt.inc), the trim bench and the measurement steps |
 | tools/ | bench_time.py, which the CI run uses to print the time of each bench from its run folders |
 | rtl/, tb/ | the trim search and event sequencer in SystemVerilog, its d_cosim wrapper, and its Icarus bench |
 | flow/ | the logic's flow: its OpenROAD flow configuration, constraints and timing script (`make flow`) |
