@@ -158,7 +158,7 @@ and ff_hot (3.6 V, 85 C).
      - 2.355
      - 2.445
      - 1.658
-   * - Integral nonlinearity of the held amplitude, 2 to 80 fC (%)
+   * - Integral nonlinearity of the held amplitude, 2 to 80 fC of test charge through Ctest, 75 to 76 fC at the input (%)
      - at most 0.5
      - 0.032
      - 0.094
@@ -206,13 +206,13 @@ and ff_hot (3.6 V, 85 C).
      - 0.0057
      - 0.0051
      - 0.0115
-   * - 1 mV at 100 kHz on vdd, as input charge (fC)
+   * - 1 mV at 100 kHz on vdd, as input charge, at gain code 8 (fC)
      - at most 0.05
      - 0.0126
      - 0.0124
      - 0.0185
      - 0.0182
-   * - 1 mV at 100 kHz on vdd_in, as input charge (fC)
+   * - 1 mV at 100 kHz on vdd_in, as input charge, at gain code 8 (fC)
      - at most 0.05
      - 0.0203
      - 0.0209

@@ -74,7 +74,7 @@ from the model bench of the same run.
 | Gain code chosen by the calibration (printed) | | 6 | 2 | 2 | 12 | |
 | Gain per test charge (printed) | | 18.96 | 18.82 | 18.71 | 18.67 | |
 | Peaking time, pulse bench (printed) | 2.0 us within 5 % at tt | 1.999 | 2.383 | 2.474 | 1.638 | met at tt |
-| Integral nonlinearity, 2 to 80 fC, held | at most 0.5 % | 0.032 | 0.094 | 0.023 | 0.175 | met |
+| Integral nonlinearity of the held amplitude, 2 to 80 fC of test charge through Ctest (75 to 76 fC at the input) | at most 0.5 % | 0.032 | 0.094 | 0.023 | 0.175 | met |
 | Linear range above baseline | at least 1.6 V | 1.973 | 1.965 | 1.952 | 1.765 | met |
 | Undershoot after 80 fC, signed | at most 1 % | 0.447 | 0.870 | 0.861 | 0.222 | met |
 | Charge amplifier loop phase margin, 30 pF | at least 55 deg | 85.9 | 85.5 | 86.1 | 86.5 | met |
@@ -85,8 +85,8 @@ from the model bench of the same run.
 | Core current after a slow supply ramp, worst of -40 and 85 C | at least 1 uA | 2.408 | 2.180 | 2.180 | 2.684 | met |
 | Bandgap start-up current after the ramp, worst of -40 and 85 C (project row, nA) | at most 10 nA | 0.0012 | 0.0005 | 0.0005 | 0.0032 | met |
 | Charge from a disc toggle or a peak detector phase (project row) | at most 0.02 fC | 0.0085 | 0.0057 | 0.0051 | 0.0115 | met |
-| 1 mV of 100 kHz on vdd (project row) | at most 0.05 fC | 0.0126 | 0.0124 | 0.0185 | 0.0182 | met |
-| 1 mV of 100 kHz on vdd_in (project row) | at most 0.05 fC | 0.0203 | 0.0209 | 0.0227 | 0.0190 | met |
+| 1 mV of 100 kHz on vdd, as input charge, at gain code 8 (project row) | at most 0.05 fC | 0.0126 | 0.0124 | 0.0185 | 0.0182 | met |
+| 1 mV of 100 kHz on vdd_in, as input charge, at gain code 8 (project row) | at most 0.05 fC | 0.0203 | 0.0209 | 0.0227 | 0.0190 | met |
 | vref_in swing during 80 fC (project row) | at most 1 mV | 0.360 | 0.285 | 0.299 | 0.447 | met |
 | Held amplitude against the shaped peak (stretch) | at most 3 mV | 1.29 | 4.57 | 3.27 | 2.27 | met at tt and ff_hot |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | met |
